@@ -1,0 +1,105 @@
+Sirmix mixer bench: conversion gain at 7 and 5 dBm LO, supply power and device peaks
+.include ../circuit/sirmix.sp
+
+.param vdd=1.2
+.param code=64
+.param lo7=1.0
+
+* DEVICE
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+VDD vdd 0 {vdd}
+
+* IF: -20 dBm from a floating 100 ohm differential source
+VIF ifa ifb dc 0 sin(0 89.4m 10meg)
+RIFA ifa ifp 50
+RIFB ifb ifn 50
+
+* LO: 7 dBm from 100 ohm differential, 2.0 V peak differential open-circuit
+VLOP loa 0 dc 0 sin(0 {lo7} 2.39g 0 0 0)
+VLON lob 0 dc 0 sin(0 {lo7} 2.39g 0 0 180)
+RLOA loa lop 50
+RLOB lob lon 50
+
+* REFERENCE CURRENT
+IREF 0 iref 20u
+RREF iref 0 5meg
+
+* TRIM WORD
+VT6 tb6 0 {vdd*floor(code/64)}
+VT5 tb5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VT4 tb4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VT3 tb3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT2 tb2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1 tb1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0 tb0 0 {vdd*(code-2*floor(code/2))}
+RT6 tb6 tr6 1k
+RT5 tb5 tr5 1k
+RT4 tb4 tr4 1k
+RT3 tb3 tr3 1k
+RT2 tb2 tr2 1k
+RT1 tb1 tr1 1k
+RT0 tb0 tr0 1k
+
+* DRIVER LOAD
+CLP rfp 0 150f
+CLN rfn 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn) v(iref) i(vdd) v(xdut.xtop.xcore.lgp) v(xdut.xtop.xcore.lgn) v(xdut.xtop.xcore.qp) v(xdut.xtop.xcore.qn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn)
+
+* 7 DBM
+tran 1p 130n 0 10p
+wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn)
+meas tran supply_a avg i(vdd) from=30n to=130n
+meas tran iref_v avg v(iref) from=30n to=130n
+let power_mw = (-supply_a * v(vdd)[0] + iref_v * 20e-6) * 1e3
+print power_mw
+
+* DEVICE PEAKS
+meas tran drain_p max v(rfp) from=30n to=130n
+meas tran drain_n max v(rfn) from=30n to=130n
+let vgd_p = v(rfp) - v(xdut.xtop.xcore.xout.gp)
+let vgd_n = v(rfn) - v(xdut.xtop.xcore.xout.gn)
+meas tran vgd_pmax max vgd_p from=30n to=130n
+meas tran vgd_nmax max vgd_n from=30n to=130n
+let drain_peak_v = max(drain_p, drain_n)
+let vgd_peak_v = max(vgd_pmax, vgd_nmax)
+print drain_peak_v vgd_peak_v
+
+* SWITCH GATE PEAKS
+* The largest gate-to-source voltage is the gate against the lower of its two channel ends, so each gate is taken against all four quad nodes.
+let lgp = v(xdut.xtop.xcore.lgp)
+let lgn = v(xdut.xtop.xcore.lgn)
+let qp = v(xdut.xtop.xcore.qp)
+let qn = v(xdut.xtop.xcore.qn)
+let ip = v(xdut.xtop.if_outp)
+let in = v(xdut.xtop.if_outn)
+let gate1 = lgp - qp
+let gate2 = lgp - qn
+let gate3 = lgp - ip
+let gate4 = lgp - in
+let gate5 = lgn - qp
+let gate6 = lgn - qn
+let gate7 = lgn - ip
+let gate8 = lgn - in
+meas tran vgs1 max gate1 from=30n to=130n
+meas tran vgs2 max gate2 from=30n to=130n
+meas tran vgs3 max gate3 from=30n to=130n
+meas tran vgs4 max gate4 from=30n to=130n
+meas tran vgs5 max gate5 from=30n to=130n
+meas tran vgs6 max gate6 from=30n to=130n
+meas tran vgs7 max gate7 from=30n to=130n
+meas tran vgs8 max gate8 from=30n to=130n
+let switch_vgs_peak_v = max(max(max(vgs1, vgs2), max(vgs3, vgs4)), max(max(vgs5, vgs6), max(vgs7, vgs8)))
+print switch_vgs_peak_v
+
+* 5 DBM
+* 1.59 V peak differential open-circuit
+alter @vlop[sin] = [ 0 0.795 2.39g 0 0 0 ]
+alter @vlon[sin] = [ 0 0.795 2.39g 0 0 180 ]
+tran 1p 130n 0 10p
+wrdata lo5.txt v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end

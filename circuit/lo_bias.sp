@@ -1,0 +1,16 @@
+.subckt lo_bias VDD VSS LOP LON LGP LGN IBS IBR
+
+* GATE COUPLING
+XCC1 LOP LGP cap_cmim w=25.8u l=25.8u $ 1 pF, passes 97 % of the LO onto the switch gates
+XCC2 LON LGN cap_cmim w=25.8u l=25.8u
+XRB1 IBS LGP VSS rppd w=1u l=77u b=0 $ 20 kohm, gate bias with 3 MHz corner against the coupling cap
+XRB2 IBS LGN VSS rppd w=1u l=77u b=0
+
+* VBS REPLICA
+* VBS sits on IBS. The switch replica runs far below threshold, so VBS is about 0.25 V short of turning the quad on at DC.
+* IBR joins at MID, so that the IF replica runs at the IF pair's current density while the switch replica stays starved.
+XMSR IBS IBS MID VSS sg13_lv_nmos w=64u l=0.13u ng=8 $ switch device at 0.5 uA, deep subthreshold
+XMIR MID MID VSS VSS sg13_lv_nmos w=0.4u l=0.26u ng=1 $ IF device at the IF pair current density, 4.3 uA
+XCD IBS VSS cap_cmim w=36.5u l=36.5u $ 2 pF, holds VBS against LO coupled through the bias resistors
+
+.ends lo_bias

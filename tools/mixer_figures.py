@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tones  # noqa: E402
+
+SETTLE = 30e-9
+WINDOW = 100e-9
+STEP = 10e-12
+IF_HZ = 10e6
+LO_HZ = 2.39e9
+WANTED_HZ = 2.40e9
+
+
+def amplitudes(path):
+    names, data = tones.read_record(path)
+    columns = {name: index for index, name in enumerate(names)}
+    missing = [name for name in ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)") if name not in columns]
+    if missing:
+        raise tones.InputError(f"{path}: no column {missing[0]}")
+    times, samples = tones.resample(data[:, 0], data[:, 1:], SETTLE, WINDOW, STEP)
+
+    def column(name):
+        return samples[:, columns[name] - 1]
+
+    rf = column("v(rfp)") - column("v(rfn)")
+    intermediate = column("v(ifp)") - column("v(ifn)")
+    return {"if": abs(tones.phasor(intermediate, times, IF_HZ)),
+            "lo": abs(tones.phasor(rf, times, LO_HZ)),
+            "wanted": abs(tones.phasor(rf, times, WANTED_HZ))}
+
+
+def decibels(numerator, denominator):
+    if numerator <= 0 or denominator <= 0:
+        raise tones.InputError("a tone amplitude is zero, so no ratio can be taken")
+    return 20 * math.log10(numerator / denominator)
+
+
+def figures(folder):
+    strong = amplitudes(Path(folder) / "lo7.txt")
+    weak = amplitudes(Path(folder) / "lo5.txt")
+    gain = decibels(strong["wanted"], strong["if"])
+    gain_weak = decibels(weak["wanted"], weak["if"])
+    return {"gain_db": gain, "gain5_db": gain_weak, "lo5_delta_db": abs(gain - gain_weak),
+            "ft_code64_dbc": decibels(strong["lo"], strong["wanted"])}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: mixer_figures.py RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        found = figures(argv[0])
+    except tones.InputError as error:
+        print(f"mixer_figures.py: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
