@@ -51,7 +51,7 @@ save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn) v(iref) i(vdd) v(xdut.xtop.xcore.lgp) v(
 
 * 7 DBM
 tran 1p 130n 0 10p
-wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn)
+wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
 meas tran supply_a avg i(vdd) from=30n to=130n
 meas tran iref_v avg v(iref) from=30n to=130n
 let power_mw = (-supply_a * v(vdd)[0] + iref_v * 20e-6) * 1e3

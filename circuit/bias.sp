@@ -9,13 +9,13 @@ XMN2 VB7 IREF VSS VSS sg13_lv_nmos w=1u l=1u $ 5 uA through the level-shift resi
 
 * PMOS MIRRORS
 XMP0 PD PD VDD VDD sg13_lv_pmos w=8u l=1u $ 20 uA diode
-XMP1 REP PD VDD VDD sg13_lv_pmos w=22u l=1u ng=2 $ 55 uA, replica plus level shift
-XMP2 IBS PD VDD VDD sg13_lv_pmos w=0.4u l=2u $ 0.5 uA into the switch replica, its compliance clamps VBS under VDD
-XMP3 IBR PD VDD VDD sg13_lv_pmos w=1.5u l=1u $ 3.8 uA more into the IF replica
+XMP1 REP PD VDD VDD sg13_lv_pmos w=20u l=1u ng=2 $ 50 uA, replica plus level shift
+XMP2 IBS PD VDD VDD sg13_lv_pmos w=0.8u l=1u $ 2 uA into the switch replica, charges VBS in 1 us, its compliance clamps VBS under VDD
+XMP3 IBR PD VDD VDD sg13_lv_pmos w=0.9u l=1u $ 2.3 uA more into the IF replica
 
 * OUTPUT PAIR REPLICA
 * The replica drain sits 0.15 V above its gate to come closer to the VDS = VDD of the output pair, without starving the PMOS source at 1.08 V.
-XM7R REP VB7 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of the output device, 50 uA for 0.47 mA
+XM7R REP VB7 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of the output device, 45 uA for 0.42 mA
 XRLS REP VB7 VSS rppd w=0.5u l=57u b=0 $ 30 kohm level shift at 5 uA
 XCB VB7 VSS cap_cmim w=25.8u l=25.8u $ 1 pF, quiet bias line
 

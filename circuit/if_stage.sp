@@ -9,7 +9,7 @@ XR1 VDD OUTP VSS rppd w=2u l=11.4u b=0 $ 1.5 kohm, 0.49 mA with the DAC share
 XR2 VDD OUTN VSS rppd w=2u l=11.4u b=0
 
 * FEEDBACK
-XRF1 OUTP FBP VSS rppd w=1u l=12.6u b=0 $ 3.3 kohm, sets A1 near 4.5 and 600 ohm input resistance
-XRF2 OUTN FBN VSS rppd w=1u l=12.6u b=0
+XRF1 OUTP FBP VSS rppd w=1u l=11.4u b=0 $ 3.0 kohm, sets A1 near 4.3 and 560 ohm input resistance
+XRF2 OUTN FBN VSS rppd w=1u l=11.4u b=0
 
 .ends if_stage

@@ -7,7 +7,7 @@ XRB1 VB7 GP VSS rppd w=1u l=77u b=0 $ 20 kohm, keeps the 10 MHz sidebands off th
 XRB2 VB7 GN VSS rppd w=1u l=77u b=0
 
 * PAIR
-XM7 RFP GP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 $ 0.47 mA at VDS = VDD, gm near 4.5 mS
+XM7 RFP GP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 $ 0.42 mA at VDS = VDD, gm near 4.2 mS
 XM8 RFN GN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 .ends out_pair

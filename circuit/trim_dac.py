@@ -3,6 +3,7 @@ from pathlib import Path
 
 BITS = range(7)
 UNIT_WIDTH_UM = 0.5
+SWITCH_WIDTH_UM = 0.5
 
 
 def netlist():
@@ -16,7 +17,7 @@ def netlist():
               "* UNIT BIAS",
               "XMPD PDD PDD VDD VDD sg13_lv_pmos w=4u l=2u $ 11 uA diode",
               "XMPO UG PDD VDD VDD sg13_lv_pmos w=4u l=2u",
-              "XMUD UG UG VSS VSS sg13_lv_nmos w=8u l=4u ng=16 $ 16 units, Iu near 0.7 uA",
+              "XMUD UG UG VSS VSS sg13_lv_nmos w=7u l=4u ng=14 $ 14 units, Iu near 0.8 uA",
               "XMFX OUTN UG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ fixed unit, makes code 64 the balance",
               ""]
     for k in BITS:
@@ -28,8 +29,9 @@ def netlist():
                   f"XMI{k}D B{k} B{k}N VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
                   f"XMS{k} S{k} UG VSS VSS sg13_lv_nmos w={UNIT_WIDTH_UM * units:g}u l=4u ng={units}"
                   + (" $ 0.5/4 um unit, 2.8 mV sigma" if k == 0 else ""),
-                  f"XMP{k} OUTP B{k} S{k} VSS sg13_lv_nmos w=1u l=0.13u" + (" $ steering switch, on at any IF common mode" if k == 0 else ""),
-                  f"XMN{k} OUTN B{k}N S{k} VSS sg13_lv_nmos w=1u l=0.13u",
+                  f"XMP{k} OUTP B{k} S{k} VSS sg13_lv_nmos w={SWITCH_WIDTH_UM * units:g}u l=0.13u ng={units}"
+                  + (" $ steering switch, scaled with the bit so every source sees the same drop" if k == 0 else ""),
+                  f"XMN{k} OUTN B{k}N S{k} VSS sg13_lv_nmos w={SWITCH_WIDTH_UM * units:g}u l=0.13u ng={units}",
                   ""]
     return "\n".join(lines + [".ends trim_dac"]) + "\n"
 

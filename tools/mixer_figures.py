@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tones  # noqa: E402
 
@@ -12,12 +14,15 @@ STEP = 10e-12
 IF_HZ = 10e6
 LO_HZ = 2.39e9
 WANTED_HZ = 2.40e9
+IMAGE_HZ = 2.38e9
+RF_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
+GATE_COLUMNS = ("v(xdut.xtop.xcore.xout.gp)", "v(xdut.xtop.xcore.xout.gn)", "v(xdut.xtop.if_outp)", "v(xdut.xtop.if_outn)")
 
 
-def amplitudes(path):
+def amplitudes(path, wanted=RF_COLUMNS):
     names, data = tones.read_record(path)
     columns = {name: index for index, name in enumerate(names)}
-    missing = [name for name in ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)") if name not in columns]
+    missing = [name for name in wanted if name not in columns]
     if missing:
         raise tones.InputError(f"{path}: no column {missing[0]}")
     times, samples = tones.resample(data[:, 0], data[:, 1:], SETTLE, WINDOW, STEP)
@@ -27,9 +32,24 @@ def amplitudes(path):
 
     rf = column("v(rfp)") - column("v(rfn)")
     intermediate = column("v(ifp)") - column("v(ifn)")
-    return {"if": abs(tones.phasor(intermediate, times, IF_HZ)),
-            "lo": abs(tones.phasor(rf, times, LO_HZ)),
-            "wanted": abs(tones.phasor(rf, times, WANTED_HZ))}
+    found = {"if": abs(tones.phasor(intermediate, times, IF_HZ)),
+             "lo": abs(tones.phasor(rf, times, LO_HZ)),
+             "wanted": abs(tones.phasor(rf, times, WANTED_HZ))}
+    if wanted == RF_COLUMNS:
+        return found
+
+    # OUTPUT PAIR GATES
+    # Both sidebands sit on the gates together, so their envelope peaks near the sum of the two tones.
+    gate = column(GATE_COLUMNS[0]) - column(GATE_COLUMNS[1])
+    stage = abs(tones.phasor(column(GATE_COLUMNS[2]) - column(GATE_COLUMNS[3]), times, IF_HZ))
+    upper = abs(tones.phasor(gate, times, WANTED_HZ))
+    lower = abs(tones.phasor(gate, times, IMAGE_HZ))
+    if stage <= 0:
+        raise tones.InputError(f"{path}: no IF tone at the IF stage output")
+    found["k_upper"] = upper / (2 / math.pi) / stage
+    found["k_lower"] = lower / (2 / math.pi) / stage
+    found["gate_envelope"] = float(np.max(np.abs(gate - gate.mean()))) / stage
+    return found
 
 
 def decibels(numerator, denominator):
@@ -39,12 +59,13 @@ def decibels(numerator, denominator):
 
 
 def figures(folder):
-    strong = amplitudes(Path(folder) / "lo7.txt")
+    strong = amplitudes(Path(folder) / "lo7.txt", RF_COLUMNS + GATE_COLUMNS)
     weak = amplitudes(Path(folder) / "lo5.txt")
     gain = decibels(strong["wanted"], strong["if"])
     gain_weak = decibels(weak["wanted"], weak["if"])
     return {"gain_db": gain, "gain5_db": gain_weak, "lo5_delta_db": abs(gain - gain_weak),
-            "ft_code64_dbc": decibels(strong["lo"], strong["wanted"])}
+            "ft_code64_dbc": decibels(strong["lo"], strong["wanted"]),
+            "k_upper": strong["k_upper"], "k_lower": strong["k_lower"], "gate_envelope": strong["gate_envelope"]}
 
 
 def main(argv=None):

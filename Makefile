@@ -1,0 +1,38 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MIXER_RUN := build/signoff/sirmix.sim.mixer
+
+.PHONY: all mixer test pytest signoff convergence netlists
+
+all: mixer
+
+# MAIN JOB
+mixer:
+	$(SIGNOFF) sim signoff/sirmix.toml mixer --corner tt
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+# GENERATED NETLISTS
+netlists: circuit/trim_dac.sp
+
+circuit/trim_dac.sp: circuit/trim_dac.py
+	$(PYTHON) circuit/trim_dac.py
+
+# TIME STEP
+# Reruns the tt mixer deck with half the maximum step and prints both sets of figures.
+convergence: mixer
+	rm -rf build/convergence && mkdir -p build/convergence
+	cp $(MIXER_RUN)/spec/mixer/tt/run.sp $(MIXER_RUN)/spec/mixer/tt/cells.spice build/convergence/
+	sed -i 's/^tran 1p 130n 0 10p$$/tran 0.5p 130n 0 5p/' build/convergence/run.sp
+	test $$(grep -c '^tran 0.5p 130n 0 5p$$' build/convergence/run.sp) -eq 2
+	cd build/convergence && SPICE_USERINIT_DIR=$(CURDIR)/$(MIXER_RUN)/spice PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	@echo "== 10 ps"; $(PYTHON) tools/mixer_figures.py $(MIXER_RUN)/spec/mixer/tt
+	@echo "== 5 ps"; $(PYTHON) tools/mixer_figures.py build/convergence

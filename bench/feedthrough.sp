@@ -1,0 +1,158 @@
+Sirmix feedthrough bench: trim code search by operating point, then LO feedthrough at the trimmed code
+.include ../circuit/sirmix.sp
+
+.param vdd=1.2
+.param code=64
+.param lo7=1.0
+
+* DEVICE
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+VDD vdd 0 {vdd}
+
+* IF: -20 dBm from a floating 100 ohm differential source
+VIF ifa ifb dc 0 sin(0 89.4m 10meg)
+RIFA ifa ifp 50
+RIFB ifb ifn 50
+
+* LO: 7 dBm from 100 ohm differential, 2.0 V peak differential open-circuit
+VLOP loa 0 dc 0 sin(0 {lo7} 2.39g 0 0 0)
+VLON lob 0 dc 0 sin(0 {lo7} 2.39g 0 0 180)
+RLOA loa lop 50
+RLOB lob lon 50
+
+* REFERENCE CURRENT
+IREF 0 iref 20u
+RREF iref 0 5meg
+
+* TRIM WORD
+VT6 tb6 0 {vdd*floor(code/64)}
+VT5 tb5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VT4 tb4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VT3 tb3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT2 tb2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1 tb1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0 tb0 0 {vdd*(code-2*floor(code/2))}
+RT6 tb6 tr6 1k
+RT5 tb5 tr5 1k
+RT4 tb4 tr4 1k
+RT3 tb3 tr3 1k
+RT2 tb2 tr2 1k
+RT1 tb1 tr1 1k
+RT0 tb0 tr0 1k
+
+* DRIVER LOAD
+CLP rfp 0 150f
+CLN rfn 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rfp) v(rfn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
+
+* CODE 64
+* The operating points take the DC values of the sources, which are the sine sources' values at t=0: IF at 0 V, LO off.
+* Each operating point makes a new plot, so results are copied into the const plot, which every plot can read.
+op
+let supply = v(vdd)
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let supply = {$last}.supply
+let diff_64 = {$last}.diff
+destroy $last
+
+* DC GAIN
+alter vif dc = 1m
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let diff_plus = {$last}.diff
+destroy $last
+
+alter vif dc = -1m
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let diff_minus = {$last}.diff
+destroy $last
+alter vif dc = 0
+
+let dc_gain = (diff_plus - diff_minus) / 2m
+if abs(dc_gain) le 0
+  echo Error: no DC gain at the IF stage outputs to refer the residual to the input
+  quit
+end
+
+* CODES 32 AND 96
+let code = 32
+foreach bit 6 5 4 3 2 1 0
+  alter vt$bit dc = supply * (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))
+end
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let diff_32 = {$last}.diff
+destroy $last
+
+let code = 96
+foreach bit 6 5 4 3 2 1 0
+  alter vt$bit dc = supply * (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))
+end
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let diff_96 = {$last}.diff
+destroy $last
+
+* CODE SEARCH
+let slope = (diff_96 - diff_32) / 64
+if abs(slope) le 0
+  echo Error: codes 32 and 96 give the same IF offset: the trim DAC does not act
+  quit
+end
+let code = floor(32 - diff_32 / slope + 0.5)
+let code = max(0, min(127, code))
+
+* RESIDUAL AT THE CODE FOUND
+foreach bit 6 5 4 3 2 1 0
+  alter vt$bit dc = supply * (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))
+end
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let residual_mv = {$last}.diff * 1e3
+let residual_input_mv = residual_mv / dc_gain
+destroy $last
+
+* LO FEEDTHROUGH
+tran 1p 130n 0 10p
+wrdata feedthrough.txt v(rfp) v(rfn)
+
+* MISMATCH HOLD
+* Repeat code 64 after the transient and void the run if its offset moved, since the search is only valid on one mismatch sample.
+setplot const
+let code_found = code
+let code = 64
+foreach bit 6 5 4 3 2 1 0
+  alter vt$bit dc = supply * (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))
+end
+op
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let ft_repeat_uv = abs({$last}.diff - diff_64) * 1e6
+destroy $last
+print ft_repeat_uv
+if ft_repeat_uv le 1
+  let code = code_found
+  print code residual_mv residual_input_mv dc_gain
+else
+  echo Error: the mismatch sample changed: the IF offset at code 64 moved by more than 1 uV between the first and last operating points
+end
+.endc
+.end

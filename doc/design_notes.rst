@@ -1,0 +1,45 @@
+Design notes
+============
+
+Each note records one failure met while building the first cut, its cause and the fix. Figures are from ``signoff sim`` runs
+of the schematic at the corner named.
+
+1. Gain and power too high at first
+-----------------------------------
+
+The first cut gave 16.5 dB and 3.58 mW at tt (mixer bench). The IF pair sat at VGS = 0.48 V, not the 0.6 V we had planned
+from a 20/0.13 um device, so R1 = 1.1 kohm carried 0.66 mA a side. The output pair, copied from a diode replica at
+VDS = VGS, drew 0.73 mA a side instead of 0.6 mA because of DIBL at VDS = VDD.
+
+We raised R1 to 1.5 kohm, cut Rf to 3.0 kohm, and moved the output pair to 16/0.13 um at 0.42 mA from a 45 uA replica.
+Gain is now 12.7 dB and power 2.51 mW at tt.
+
+2. Drain peak over 1.8 V at ff_cold
+-----------------------------------
+
+With 15.5 dB at ff_cold the output drains reached 1.811 V against the project's 1.8 V row. The gain spread from ss_hot
+to ff_cold is about 6 dB, and the self-biased IF stage follows the supply. Lowering the output pair current to 0.42 mA and
+Rf to 3.0 kohm brought ff_cold to 14.3 dB and the drain peak to 1.75 V, with ss_hot still at 8.3 dB.
+
+3. VBS took 4.8 us to settle
+----------------------------
+
+The start-up bench gave 4.8 us at tt and 6.9 us at ss_cold against the 2 us row. VBS was fed with 0.5 uA into a 2 pF hold
+cap plus the two 1 pF LO coupling caps, which it charges through the 20 kohm gate resistors. We raised the switch
+replica current to 2 uA and cut the hold cap to 0.5 pF, since the LO reaches VBS in antiphase through the two gate
+resistors and mostly cancels. VBS now settles in 1.04 us at tt.
+
+4. Supply current took 2.8 us at ss_cold
+----------------------------------------
+
+After note 3 the supply current still left its 1 % band until 2.8 us at ss_cold. At power-on the output coupling caps lift
+QP and QN with VB7 to about 0.61 V, and with the LO off only the quad switches, far under threshold at -20 C, bring them
+back to the IF common mode. The displacement current through the 20 kohm gate resistors moved the output pair gates by
+2.8 mV. A 200 kohm rppd from each IF output to its quad output now returns QP and QN in about 200 ns. It carries no DC and
+loads the 2.4 GHz node with far less than the gate capacitance. Start-up is 1.39 us at ss_cold.
+
+5. Switch gate peak close to 1.5 V at ss_cold
+---------------------------------------------
+
+Raising the switch replica current in note 3 lifted VBS, and the peak switch VGS at ss_cold rose to 1.47 V. Doubling the
+replica width to 128 um took it back to 1.46 V, with 1.32 V at tt.
