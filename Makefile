@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MIXER_RUN := build/signoff/sirmix.sim.mixer
 
-.PHONY: all mixer test pytest signoff convergence netlists
+.PHONY: all mixer test pytest signoff convergence netlists plots
 
 all: mixer
 
@@ -36,3 +36,8 @@ convergence: mixer
 	cd build/convergence && SPICE_USERINIT_DIR=$(CURDIR)/$(MIXER_RUN)/spice PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	@echo "== 10 ps"; $(PYTHON) tools/mixer_figures.py $(MIXER_RUN)/spec/mixer/tt
 	@echo "== 5 ps"; $(PYTHON) tools/mixer_figures.py build/convergence
+
+# PLOTS
+# Needs matplotlib, which CI does not install.
+plots: mixer
+	$(PYTHON) tools/plots.py $(MIXER_RUN)/spec/mixer/tt doc/img "tt, schematic"

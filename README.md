@@ -52,6 +52,14 @@ One 130 ns transient of the whole circuit takes about 22 s of ngspice time on on
 step from 10 ps to 5 ps moved the tt gain by 0.046 dB and the code-64 feedthrough by 0.39 dB near -40 dBc (`make
 convergence`, 2026-12-24), inside the 0.05 dB and 1 dB that we allow.
 
+![Output tones at tt](doc/img/spectrum_tt.png)
+
+![Signal path at tt](doc/img/waveforms_tt.png)
+
+Both plots are made by `tools/plots.py` (`make plots`) from the tt mixer run of the sign-off run above. The wanted tone
+at 2.40 GHz and the image at 2.38 GHz stand 47 dB over the LO at 2.39 GHz with the trim at code 64 and no mismatch.
+The IF stage output carries LO ripple from the switching quad.
+
 ## Pins
 
 | Pin | Direction | Description |
