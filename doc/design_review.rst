@@ -91,11 +91,13 @@ written into the part's description and the part stands in the pending list.
      - high
      - Once the core is drawn, its extracted netlist replaces the schematic in the mixer, feedthrough and model benches at every
        corner, feedthrough with the worst mismatch sample, and the locked rows are taken from those runs.
-     - core layout and extracted benches (pending)
+     - core layout and extracted benches (pending). The case holds: a scratch copy of the core with 1 fF from LGP to QP read
+       -23.7 dBc at code 64 in the tt mixer bench, against -47.5 dBc without it.
    * - R15
      - A model that sends (2/pi)·k times the IF output through the output pair's cubic term sees half the real envelope, because both
        sidebands sit on the gates together. IIP3 then reads up to 6 dB high.
      - high
      - The model drives the output pair with the (4/pi)·k envelope, uses 3/4·a3 for the cubic term and takes half of each line as one
        sideband, checked against a hand-calculated two-tone case. The mixer bench prints the gate envelope against the IF output.
-     - iip3, model_agreement (pending)
+     - iip3, model_agreement (pending). The case holds: at tt the gate envelope peaks at 1.21 times the IF stage output,
+       which is (4/pi)·k with k = 0.94 and 0.96 on the two sidebands.
