@@ -92,94 +92,61 @@ let tv = {$cmv}.tv
 let t_cm = (tv*ti - 1)/(tv + ti + 2)
 
 * PHASE MARGIN
-* Every 0 dB crossing of |T| is found (log-frequency interpolation of dB and phase) and the worst margin among them is kept.
-* The phase is continuous from 1 kHz, where T is real and positive for a negative-feedback loop; PM = 180 + phase of T in degrees.
-* If |T| has no crossing, the margin is undefined: the loop is taken as unconditionally stable (PM printed as 180, UGF as 0)
-* only if the largest |T| over the whole 1 kHz to 100 GHz sweep is below 1, which is tested here; a gain still above 1 at
-* 100 GHz (no crossing inside the sweep) fails the run.
+* Every 0 dB crossing of |T| is interpolated on log frequency and the worst margin is kept. With no crossing the loop counts
+* as unconditionally stable (180 degrees) only where |T| stays under 1 over the whole sweep.
 let f = real({$dmi}.frequency)
 let lf = log10(f)
 let n = length(f)
-let pi_deg = 180/pi
-
-let t = {$dmi}.t_dm
-let tdb = db(t)
-let tph = cph(t)*pi_deg
-let lf_gain_dm_db = tdb[0]
-let k = 0
-let ncross = 0
-let pm = 1e9
-let ugf = 0
-while k < n - 1
-  if tdb[k]*tdb[k+1] < 0
-    let a = tdb[k]/(tdb[k] - tdb[k+1])
-    let pmk = 180 + tph[k] + a*(tph[k+1] - tph[k])
-    let ncross = ncross + 1
-    if pmk < pm
-      let pm = pmk
-      let ugf = 10^(lf[k] + a*(lf[k+1] - lf[k]))
+let t_dm = {$dmi}.t_dm
+let margins = vector(2)
+let unity = vector(2)
+let crossings = vector(2)
+let low_gain = vector(2)
+let mode = 0
+foreach name dm cm
+  let t = t_$name
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  let k = 0
+  let count = 0
+  let pm = 1e9
+  let ugf = 0
+  while k < n - 1
+    if tdb[k]*tdb[k+1] < 0
+      let a = tdb[k]/(tdb[k] - tdb[k+1])
+      let pmk = 180 + tph[k] + a*(tph[k+1] - tph[k])
+      let count = count + 1
+      if pmk < pm
+        let pm = pmk
+        let ugf = 10^(lf[k] + a*(lf[k+1] - lf[k]))
+      end
+    end
+    let k = k + 1
+  end
+  if count = 0
+    let pm = 180
+    if vecmax(abs(t)) ge 1
+      echo "Error: the $name loop gain is above 1 over the whole sweep, so it has no phase margin"
     end
   end
-  let k = k + 1
-end
-let tmax_dm = vecmax(abs(t))
-if ncross = 0
-  if tmax_dm < 1
-    let pm = 180
-    let ugf = 0
-  else
-    echo "Error: the differential loop gain is above 1 at every frequency of the sweep; no phase margin"
-    let pm = -180
+  if real(t[0]) < 0
+    echo "Error: the $name return ratio is negative at 1 kHz (positive feedback)"
   end
-end
-let pm_dm_deg = pm
-let ugf_dm_hz = ugf
-let ncross_dm = ncross
-let dm_real0 = real(t[0])
-
-let t = t_cm
-let tdb = db(t)
-let tph = cph(t)*pi_deg
-let lf_gain_cm_db = tdb[0]
-let k = 0
-let ncross = 0
-let pm = 1e9
-let ugf = 0
-while k < n - 1
-  if tdb[k]*tdb[k+1] < 0
-    let a = tdb[k]/(tdb[k] - tdb[k+1])
-    let pmk = 180 + tph[k] + a*(tph[k+1] - tph[k])
-    let ncross = ncross + 1
-    if pmk < pm
-      let pm = pmk
-      let ugf = 10^(lf[k] + a*(lf[k+1] - lf[k]))
-    end
-  end
-  let k = k + 1
-end
-let tmax_cm = vecmax(abs(t))
-if ncross = 0
-  if tmax_cm < 1
-    let pm = 180
-    let ugf = 0
-  else
-    echo "Error: the common-mode loop gain is above 1 at every frequency of the sweep; no phase margin"
-    let pm = -180
-  end
-end
-let pm_cm_deg = pm
-let ugf_cm_hz = ugf
-let ncross_cm = ncross
-let cm_real0 = real(t[0])
-
-* A loop that is positive feedback at low frequency has no margin to speak of.
-if dm_real0 < 0
-  echo "Error: the differential return ratio is negative at 1 kHz (positive feedback)"
-end
-if cm_real0 < 0
-  echo "Error: the common-mode return ratio is negative at 1 kHz (positive feedback)"
+  let margins[mode] = pm
+  let crossings[mode] = count
+  let unity[mode] = ugf
+  let low_gain[mode] = tdb[0]
+  let mode = mode + 1
 end
 
+let lf_gain_dm_db = low_gain[0]
+let lf_gain_cm_db = low_gain[1]
+let ugf_dm_hz = unity[0]
+let ugf_cm_hz = unity[1]
+let ncross_dm = crossings[0]
+let ncross_cm = crossings[1]
+let pm_dm_deg = margins[0]
+let pm_cm_deg = margins[1]
 let pm_deg = min(pm_dm_deg, pm_cm_deg)
 print lf_gain_dm_db lf_gain_cm_db
 print ugf_dm_hz ugf_cm_hz
@@ -187,10 +154,10 @@ print ncross_dm ncross_cm
 print pm_dm_deg pm_cm_deg
 print pm_deg
 
-let mag_dm_db = db({$dmi}.t_dm)
-let ph_dm_deg = cph({$dmi}.t_dm)*pi_deg
+let mag_dm_db = db(t_dm)
+let ph_dm_deg = cph(t_dm)*180/pi
 let mag_cm_db = db(t_cm)
-let ph_cm_deg = cph(t_cm)*pi_deg
+let ph_cm_deg = cph(t_cm)*180/pi
 wrdata loopgain.txt mag_dm_db ph_dm_deg mag_cm_db ph_cm_deg
 .endc
 .end
