@@ -63,23 +63,14 @@ let qp = v(xdut.xtop.xcore.qp)
 let qn = v(xdut.xtop.xcore.qn)
 let ip = v(xdut.xtop.if_outp)
 let in = v(xdut.xtop.if_outn)
-let gate1 = lgp - qp
-let gate2 = lgp - qn
-let gate3 = lgp - ip
-let gate4 = lgp - in
-let gate5 = lgn - qp
-let gate6 = lgn - qn
-let gate7 = lgn - ip
-let gate8 = lgn - in
-meas tran vgs1 max gate1 from=30n to=130n
-meas tran vgs2 max gate2 from=30n to=130n
-meas tran vgs3 max gate3 from=30n to=130n
-meas tran vgs4 max gate4 from=30n to=130n
-meas tran vgs5 max gate5 from=30n to=130n
-meas tran vgs6 max gate6 from=30n to=130n
-meas tran vgs7 max gate7 from=30n to=130n
-meas tran vgs8 max gate8 from=30n to=130n
-let switch_vgs_peak_v = max(max(max(vgs1, vgs2), max(vgs3, vgs4)), max(max(vgs5, vgs6), max(vgs7, vgs8)))
+let switch_vgs_peak_v = 0
+foreach gate lgp lgn
+  foreach end qp qn ip in
+    let across = $gate - $end
+    meas tran vgs max across from=30n to=130n
+    let switch_vgs_peak_v = max(switch_vgs_peak_v, vgs)
+  end
+end
 print switch_vgs_peak_v
 
 * 5 DBM

@@ -43,3 +43,12 @@ loads the 2.4 GHz node with far less than the gate capacitance. Start-up is 1.39
 
 Raising the switch replica current in note 3 lifted VBS, and the peak switch VGS at ss_cold rose to 1.47 V. Doubling the
 replica width to 128 um took it back to 1.46 V, with 1.32 V at tt.
+
+6. Trim DAC not monotonic at ss
+-------------------------------
+
+The first trim bench runs failed trim_monotonic at ss_hot and ss_cold (smallest step -0.11 and -0.16 mV) and trim_range
+at ss_cold (14.2 mV), with no mismatch. Every steering switch was 1/0.13 um, whatever its bit carried, so the bit-6 switch
+dropped 0.19 V at 45 uA and pushed its current source towards the triode region, and the upper bits came out short. The
+switches now scale with their bit (0.5 um a unit), and the unit bias diode went from 16 to 14 units to widen the range.
+The trim bench now gives a range of at least 16.8 mV and steps from 0.27 to 0.40 mV at every corner.
