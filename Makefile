@@ -31,11 +31,11 @@ circuit/trim_dac.sp: circuit/trim_dac.py
 convergence: mixer
 	rm -rf build/convergence && mkdir -p build/convergence
 	cp $(MIXER_RUN)/spec/mixer/tt/run.sp $(MIXER_RUN)/spec/mixer/tt/cells.spice build/convergence/
-	sed -i 's/^tran 1p 130n 0 10p$$/tran 0.5p 130n 0 5p/' build/convergence/run.sp
-	test $$(grep -c '^tran 0.5p 130n 0 5p$$' build/convergence/run.sp) -eq 2
+	sed -i 's/^tran 0.5p 130n 0 5p$$/tran 0.25p 130n 0 2.5p/' build/convergence/run.sp
+	test $$(grep -c '^tran 0.25p 130n 0 2.5p$$' build/convergence/run.sp) -eq 2
 	cd build/convergence && SPICE_USERINIT_DIR=$(CURDIR)/$(MIXER_RUN)/spice PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
-	@echo "== 10 ps"; $(PYTHON) tools/mixer_figures.py $(MIXER_RUN)/spec/mixer/tt
-	@echo "== 5 ps"; $(PYTHON) tools/mixer_figures.py build/convergence
+	@echo "== 5 ps"; $(PYTHON) tools/mixer_figures.py $(MIXER_RUN)/spec/mixer/tt
+	@echo "== 2.5 ps"; $(PYTHON) tools/mixer_figures.py build/convergence
 
 # PLOTS
 # Needs matplotlib, which CI does not install.

@@ -117,7 +117,7 @@ let residual_input_mv = residual_mv / dc_gain
 destroy $last
 
 * LO FEEDTHROUGH
-tran 1p 130n 0 10p
+tran 0.5p 130n 0 5p
 wrdata feedthrough.txt v(rfp) v(rfn)
 
 * MISMATCH HOLD

@@ -37,7 +37,7 @@ set wr_vecnames
 save v(rfp) v(rfn)
 
 * LO FEEDTHROUGH
-tran 1p 130n 0 10p
+tran 0.5p 130n 0 5p
 wrdata feedthrough.txt v(rfp) v(rfn)
 .endc
 .end

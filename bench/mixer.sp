@@ -37,7 +37,7 @@ set wr_vecnames
 save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn) v(iref) i(vdd) v(xdut.xtop.xcore.lgp) v(xdut.xtop.xcore.lgn) v(xdut.xtop.xcore.qp) v(xdut.xtop.xcore.qn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn)
 
 * 7 DBM
-tran 1p 130n 0 10p
+tran 0.5p 130n 0 5p
 wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
 meas tran supply_a avg i(vdd) from=30n to=130n
 meas tran iref_v avg v(iref) from=30n to=130n
@@ -77,7 +77,7 @@ print switch_vgs_peak_v
 * 1.59 V peak differential open-circuit
 alter @vlop[sin] = [ 0 0.795 2.39g 0 0 0 ]
 alter @vlon[sin] = [ 0 0.795 2.39g 0 0 180 ]
-tran 1p 130n 0 10p
+tran 0.5p 130n 0 5p
 wrdata lo5.txt v(rfp) v(rfn) v(ifp) v(ifn)
 .endc
 .end
