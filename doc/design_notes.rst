@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each note records one failure met while building the first cut, its cause and the fix. Figures are from ``signoff sim`` runs
-of the schematic at the corner named.
+of the schematic at the corner named, made with the 10 ps maximum step of the time (now 5 ps).
 
 1. Gain and power too high at first
 -----------------------------------
@@ -52,3 +52,11 @@ at ss_cold (14.2 mV), with no mismatch. Every steering switch was 1/0.13 um, wha
 dropped 0.19 V at 45 uA and pushed its current source towards the triode region, and the upper bits came out short. The
 switches now scale with their bit (0.5 um a unit), and the unit bias diode went from 16 to 14 units to widen the range.
 The trim bench now gives a range of at least 16.8 mV and steps from 0.27 to 0.40 mV at every corner.
+
+7. Gain still moving with the time step
+---------------------------------------
+
+With Gear integration the tt gain moved 0.049 dB between a 10 ps and a 5 ps maximum step, and the ss_hot gain moved
+0.32 dB, then 0.07 dB from 5 ps to 2.5 ps, against our 0.05 dB bound. Gear damps the 2.4 GHz tones more as the step grows,
+so the gain read low. We moved every bench to trapezoidal integration with a 5 ps step. Halving it now moves the
+gain by 0.005 dB at tt and 0.020 dB at ss_hot, and every run of the sign-off converged.

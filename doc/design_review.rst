@@ -24,7 +24,7 @@ written into the part's description and the part stands in the pending list.
    * - R2
      - Gain spreads 9 to 12 dB, and fast-cold drives the drains to 2.0 V.
      - high
-     - Output pair biased from IREF through AC-coupled gates. Gain centred near 12.7 dB at tt, 14.3 dB at ff_cold.
+     - Output pair biased from IREF through AC-coupled gates. Gain centred near 12.7 dB at tt, 13.9 dB at ff_cold.
      - gain at four corners, drain_peak, gate_drain_peak
    * - R3
      - With the LO off at ss_cold the output pair gates are biased only through switches under threshold.
@@ -92,12 +92,12 @@ written into the part's description and the part stands in the pending list.
      - Once the core is drawn, its extracted netlist replaces the schematic in the mixer, feedthrough and model benches at every
        corner, feedthrough with the worst mismatch sample, and the locked rows are taken from those runs.
      - core layout and extracted benches (pending). The case holds: a scratch copy of the core with 1 fF from LGP to QP read
-       -23.7 dBc at code 64 in the tt mixer bench, against -47.5 dBc without it.
+       -23.7 dBc at code 64 in the tt mixer bench, against -47.5 dBc without it (10 ps step).
    * - R15
      - A model that sends (2/pi)·k times the IF output through the output pair's cubic term sees half the real envelope, because both
        sidebands sit on the gates together. IIP3 then reads up to 6 dB high.
      - high
      - The model drives the output pair with the (4/pi)·k envelope, uses 3/4·a3 for the cubic term and takes half of each line as one
        sideband, checked against a hand-calculated two-tone case. The mixer bench prints the gate envelope against the IF output.
-     - iip3, model_agreement (pending). The case holds: at tt the gate envelope peaks at 1.21 times the IF stage output,
-       which is (4/pi)·k with k = 0.94 and 0.96 on the two sidebands.
+     - iip3, model_agreement (pending). The case holds: at tt the gate envelope peaks at 1.23 times the IF stage output,
+       close to (4/pi)·k = 1.22 with k = 0.95 and 0.97 on the two sidebands.

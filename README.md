@@ -26,19 +26,19 @@ at each corner named. Nothing here is extracted yet, and the model rows are not 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.73 | 10.98 | 8.34 | 14.24 | met, schematic |
-| Gain change at 5 dBm LO (dB) | at most 3 | 0.21 | 0.22 | 0.22 | 0.14 | met, schematic |
-| Supply power (mW) | at most 3.5 at tt | 2.52 | 1.76 | 1.81 | 3.46 | met, schematic |
-| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -39.8 | -40.3 | -38.8 | -40.7 | met, schematic |
-| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -25.0 | | | | met, schematic |
+| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.65 | 11.31 | 8.73 | 13.90 | met, schematic |
+| Gain change at 5 dBm LO (dB) | at most 3 | 0.18 | 0.16 | 0.20 | 0.14 | met, schematic |
+| Supply power (mW) | at most 3.5 at tt | 2.52 | 1.76 | 1.81 | 3.47 | met, schematic |
+| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -39.9 | -40.2 | -38.6 | -40.8 | met, schematic |
+| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -25.1 | | | | met, schematic |
 | Trim range, smaller end (mV at the input) | at least 15 | 23.6 | 16.8 | 22.5 | 25.1 | met, schematic |
 | Largest trim step (mV) | at most 0.5 | 0.37 | 0.27 | 0.36 | 0.40 | met, schematic |
 | Smallest trim step (mV) | at least 0 | 0.37 | 0.27 | 0.36 | 0.40 | met, schematic |
 | IF loop phase margin, worse mode (deg) | at least 45 | 79.4 | 79.7 | 82.2 | 77.8 | met, schematic |
 | Start-up settling (us) | at most 2 | 1.03 | 1.39 | 1.33 | 0.77 | met, schematic |
-| Output drain peak (V) | at most 1.8 | 1.56 | 1.38 | 1.30 | 1.74 | met, schematic |
-| Output gate-to-drain peak (V) | at most 1.5 | 1.04 | 0.81 | 0.77 | 1.26 | met, schematic |
-| Switch gate-to-source peak (V) | at most 1.5 | 1.32 | 1.46 | 1.34 | 1.31 | met, schematic |
+| Output drain peak (V) | at most 1.8 | 1.55 | 1.39 | 1.31 | 1.73 | met, schematic |
+| Output gate-to-drain peak (V) | at most 1.5 | 1.04 | 0.82 | 0.77 | 1.24 | met, schematic |
+| Switch gate-to-source peak (V) | at most 1.5 | 1.33 | 1.46 | 1.34 | 1.32 | met, schematic |
 | IIP3 at the IF pins (dBm) | at least -10 | | | | | pending, model not built |
 | Model gain against transistors (dB) | at most 1.5 | | | | | pending, model not built |
 
@@ -48,16 +48,18 @@ the thin-oxide devices under the kit's 1.65 V.
 Only the stretch gain (at least 10 dB at tt) and the untrimmed feedthrough are stretch rows, and both are met. Noise
 figure is not specified and has not been estimated.
 
-One 130 ns transient of the whole circuit takes about 22 s of ngspice time on one thread at tt. Halving the maximum
-step from 10 ps to 5 ps moved the tt gain by 0.046 dB and the code-64 feedthrough by 0.39 dB near -40 dBc (`make
-convergence`, 2026-12-24), inside the 0.05 dB and 1 dB that we allow.
+The transients use trapezoidal integration with a 5 ps maximum step, and one 130 ns transient of the whole circuit takes
+about 40 s on one thread at tt. Halving the step to 2.5 ps moved the gain by 0.005 dB at tt and 0.020 dB at ss_hot, and
+the code-64 feedthrough by under 0.01 dB at -47.6 dBc (`make convergence` at tt and the same two decks by hand at
+ss_hot, 2026-12-24). We allow 0.05 dB and 1 dB. Gear integration, which we started with, damps the 2.4 GHz tones and
+needed a finer step (design note 7).
 
 ![Output tones at tt](doc/img/spectrum_tt.png)
 
 ![Signal path at tt](doc/img/waveforms_tt.png)
 
 Both plots are made by `tools/plots.py` (`make plots`) from the tt mixer run of the sign-off run above. The wanted tone
-at 2.40 GHz and the image at 2.38 GHz stand 47 dB over the LO at 2.39 GHz with the trim at code 64 and no mismatch.
+at 2.40 GHz and the image at 2.38 GHz stand 48 dB over the LO at 2.39 GHz with the trim at code 64 and no mismatch.
 The IF stage output carries LO ripple from the switching quad.
 
 ## Pins
@@ -110,5 +112,5 @@ only show there, since the DC trim cannot remove them.
 
 The real-number model must drive the output pair's third-order term with the envelope of both sidebands, (4/pi)·k times
 the IF stage output, use 3/4·a3 for the cubic term, and take half of each resulting line as one sideband. The mixer bench
-prints k for each sideband at the output pair gates and the peak gate envelope over the IF output (1.21 at tt against
-(4/pi)·0.95 = 1.21), which the model is to be checked against.
+prints k for each sideband at the output pair gates and the peak gate envelope over the IF output (1.23 at tt, against
+(4/pi)·0.96 = 1.22), which the model is to be checked against.
