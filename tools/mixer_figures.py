@@ -19,29 +19,29 @@ RF_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
 GATE_COLUMNS = ("v(xdut.xtop.xcore.xout.gp)", "v(xdut.xtop.xcore.xout.gn)", "v(xdut.xtop.if_outp)", "v(xdut.xtop.if_outn)")
 
 
-def amplitudes(path, wanted=RF_COLUMNS):
+def window(path, wanted):
     names, data = tones.read_record(path)
-    columns = {name: index for index, name in enumerate(names)}
-    missing = [name for name in wanted if name not in columns]
+    missing = [name for name in wanted if name not in names]
     if missing:
         raise tones.InputError(f"{path}: no column {missing[0]}")
     times, samples = tones.resample(data[:, 0], data[:, 1:], SETTLE, WINDOW, STEP)
+    return times, {name: samples[:, index - 1] for index, name in enumerate(names) if index}
 
-    def column(name):
-        return samples[:, columns[name] - 1]
 
-    rf = column("v(rfp)") - column("v(rfn)")
-    intermediate = column("v(ifp)") - column("v(ifn)")
+def amplitudes(path, gates=False):
+    times, columns = window(path, RF_COLUMNS + GATE_COLUMNS * gates)
+    rf = columns["v(rfp)"] - columns["v(rfn)"]
+    intermediate = columns["v(ifp)"] - columns["v(ifn)"]
     found = {"if": abs(tones.phasor(intermediate, times, IF_HZ)),
              "lo": abs(tones.phasor(rf, times, LO_HZ)),
              "wanted": abs(tones.phasor(rf, times, WANTED_HZ))}
-    if wanted == RF_COLUMNS:
+    if not gates:
         return found
 
     # OUTPUT PAIR GATES
     # Both sidebands sit on the gates together, so their envelope peaks near the sum of the two tones.
-    gate = column(GATE_COLUMNS[0]) - column(GATE_COLUMNS[1])
-    stage = abs(tones.phasor(column(GATE_COLUMNS[2]) - column(GATE_COLUMNS[3]), times, IF_HZ))
+    gate = columns[GATE_COLUMNS[0]] - columns[GATE_COLUMNS[1]]
+    stage = abs(tones.phasor(columns[GATE_COLUMNS[2]] - columns[GATE_COLUMNS[3]], times, IF_HZ))
     upper = abs(tones.phasor(gate, times, WANTED_HZ))
     lower = abs(tones.phasor(gate, times, IMAGE_HZ))
     if stage <= 0:
@@ -59,7 +59,7 @@ def decibels(numerator, denominator):
 
 
 def figures(folder):
-    strong = amplitudes(Path(folder) / "lo7.txt", RF_COLUMNS + GATE_COLUMNS)
+    strong = amplitudes(Path(folder) / "lo7.txt", gates=True)
     weak = amplitudes(Path(folder) / "lo5.txt")
     gain = decibels(strong["wanted"], strong["if"])
     gain_weak = decibels(weak["wanted"], weak["if"])

@@ -10,13 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tones  # noqa: E402
-from mixer_figures import GATE_COLUMNS, SETTLE, STEP, WINDOW  # noqa: E402
-
-
-def window(path):
-    names, data = tones.read_record(path)
-    times, samples = tones.resample(data[:, 0], data[:, 1:], SETTLE, WINDOW, STEP)
-    return times, {name: samples[:, index - 1] for index, name in enumerate(names) if index}
+from mixer_figures import GATE_COLUMNS, RF_COLUMNS, SETTLE, WINDOW, window  # noqa: E402
 
 
 def spectrum(times, signal, low, high):
@@ -31,7 +25,7 @@ def main(argv):
         return 2
     run, output, label = Path(argv[0]), Path(argv[1]), argv[2]
     output.mkdir(parents=True, exist_ok=True)
-    times, columns = window(run / "lo7.txt")
+    times, columns = window(run / "lo7.txt", RF_COLUMNS + GATE_COLUMNS)
     rf = columns["v(rfp)"] - columns["v(rfn)"]
 
     # OUTPUT SPECTRUM
