@@ -1,14 +1,15 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MIXER_RUN := build/signoff/sirmix.sim.mixer
 
-.PHONY: all mixer test pytest signoff convergence netlists plots
+.PHONY: all mixer test pytest signoff convergence netlists plots layout layout-png crossings
 
 all: mixer
 
 # MAIN JOB
-mixer:
+mixer: build/layout/core.gds
 	$(SIGNOFF) sim signoff/sirmix.toml mixer --corner tt
 
 # TESTS AND SIGN-OFF
@@ -17,8 +18,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build/layout/core.gds
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py layout/rules.py
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+layout-png: build/layout/core.gds
+	$(PYTHON) tools/layout_png.py build/layout/core.gds doc/img/core_layout.png
+
+# CROSSINGS
+# The shortest bench of each block once at the crossings of bench/crossings.toml, outside CI.
+crossings: build/layout/core.gds
+	SIGNOFF=$(SIGNOFF) bash tools/crossings.sh
 
 # GENERATED NETLISTS
 netlists: circuit/trim_dac.sp

@@ -14,11 +14,11 @@ VDD vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn) v(iref) i(vdd) v(xdut.xtop.xcore.lgp) v(xdut.xtop.xcore.lgn) v(xdut.xtop.xcore.qp) v(xdut.xtop.xcore.qn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn)
+save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn) v(iref) i(vdd) v(xdut.xtop.xcore.lgp) v(xdut.xtop.xcore.lgn) v(xdut.xtop.xcore.qp) v(xdut.xtop.xcore.qn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(xdut.xtop.xcore.gp) v(xdut.xtop.xcore.gn)
 
 * 7 DBM
 tran 0.5p 130n 0 5p
-wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xtop.xcore.xout.gp) v(xdut.xtop.xcore.xout.gn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
+wrdata lo7.txt v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xtop.xcore.gp) v(xdut.xtop.xcore.gn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
 meas tran supply_a avg i(vdd) from=30n to=130n
 meas tran iref_v avg v(iref) from=30n to=130n
 let power_mw = (-supply_a * v(vdd)[0] + iref_v * 20e-6) * 1e3
@@ -27,8 +27,8 @@ print power_mw
 * DEVICE PEAKS
 meas tran drain_p max v(rfp) from=30n to=130n
 meas tran drain_n max v(rfn) from=30n to=130n
-let vgd_p = v(rfp) - v(xdut.xtop.xcore.xout.gp)
-let vgd_n = v(rfn) - v(xdut.xtop.xcore.xout.gn)
+let vgd_p = v(rfp) - v(xdut.xtop.xcore.gp)
+let vgd_n = v(rfn) - v(xdut.xtop.xcore.gn)
 meas tran vgd_pmax max vgd_p from=30n to=130n
 meas tran vgd_nmax max vgd_n from=30n to=130n
 let drain_peak_v = max(drain_p, drain_n)

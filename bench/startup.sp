@@ -1,4 +1,4 @@
-Sirmix start-up bench: supply current, VBS and VB7 settling after VDD and IREF ramp up together
+Sirmix start-up bench: supply current, VBS, VB7 and IF common-mode settling after VDD and IREF ramp up together, then a kick at RF
 .include ../circuit/sirmix.sp
 
 .param vdd=1.2
@@ -45,15 +45,21 @@ RT0 tb0 tr0 1k
 CLP rfp 0 150f
 CLN rfn 0 150f
 
+* RF KICK
+* Idle during the start-up run (its pulse starts at 1 s), and moved into the kick run by alter.
+IKICK rfn rfp dc 0 pulse(0 200u 1 20p 20p 20p 2)
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(xdut.xtop.ibs) v(xdut.xtop.vb7) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
+save v(vdd) i(vdd) v(xdut.xtop.ibs) v(xdut.xtop.vb7) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(rfp) v(rfn)
+save v(tb6) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)
 
-* Nothing oscillates at RF with the LO off, so a few ns of maximum step resolve the bias settling.
+* The 2 ns maximum step resolves the bias settling but says nothing about the RF nodes, which the kick run below covers.
 * VBS is the slow node, since it charges the two LO coupling caps through the gate resistors. The run is made
 * several times longer than that, so the mean of the last 200 ns is the steady state.
 tran 1n 10u 0 2n
+set startplot = $curplot
 * the .param tramp above, which the control section cannot read
 let tramp = 100n
 
@@ -126,7 +132,7 @@ if fin < 0
   let settle_ifcm_us = 1e3
 end
 
-let settle_us = max(max(settle_supply_us, settle_vbs_us), settle_vb7_us)
+let settle_us = max(max(settle_supply_us, settle_vbs_us), max(settle_vb7_us, settle_ifcm_us))
 let supply_ma = isup_fin*1e3
 let vbs_v = vbs_fin
 let vb7_v = vb7_fin
@@ -136,5 +142,47 @@ print settle_supply_us settle_vbs_us settle_vb7_us settle_ifcm_us
 print settle_us
 
 wrdata startup.txt isup vbs vb7 ifcm
+
+* KICK RUN
+* A second transient at the 5 ps step of the RF benches, from the operating point with each supply source held at its
+* final value. That operating point must be the state that the start-up run settled into, within the same 1 % band.
+let level = v(vdd)[n - 1]
+alter @vdd[pwl] = [ 0 $&level 1 $&level ]
+alter @iref[pwl] = [ 0 20u 1 20u ]
+foreach bit 6 5 4 3 2 1 0
+  let level = v(tb$bit)[n - 1]
+  alter @vt$bit[pwl] = [ 0 $&level 1 $&level ]
+end
+alter @ikick[pulse] = [ 0 200u 0.5n 20p 20p 20p 2 ]
+tran 1p 5n 0 5p
+
+let start_isup = -i(vdd)[0]
+let start_vbs = v(xdut.xtop.ibs)[0]
+let start_vb7 = v(xdut.xtop.vb7)[0]
+let start_ifcm = (v(xdut.xtop.if_outp)[0] + v(xdut.xtop.if_outn)[0])/2
+foreach name isup vbs vb7 ifcm
+  let final = {$startplot}.{$name}_fin
+  if abs(start_$name - final) gt 0.01*abs(final)
+    echo "Error: the kick run starts away from the settled $name"
+  end
+end
+
+* RING DECAY
+* The AC rms of v(rfp) - v(rfn) over two 2.4 GHz cycles, just after the 60 ps kick and 3 ns later.
+* The tank alone (Q = 10) decays by about 20 dB in 3 ns. A sustained ring reads near 0 dB and a growing one above it.
+let vrf = v(rfp) - v(rfn)
+meas tran early_avg avg vrf from=0.75n to=1.583333n
+meas tran early_rms rms vrf from=0.75n to=1.583333n
+meas tran late_avg avg vrf from=3.75n to=4.583333n
+meas tran late_rms rms vrf from=3.75n to=4.583333n
+let kick_early_mv = sqrt(max(early_rms^2 - early_avg^2, 0))*1e3
+let kick_late_mv = sqrt(max(late_rms^2 - late_avg^2, 0))*1e3
+if kick_early_mv lt 2
+  echo "Error: the kick left under 2 mV rms at RF, too little to judge a ring"
+  let kick_early_mv = 2
+end
+let kick_decay_db = 20*log10(max(kick_late_mv, 1e-9)/kick_early_mv)
+print kick_early_mv kick_late_mv
+print kick_decay_db
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VB7 IBS IBR IBU
+.subckt bias VDD VSS IREF VB7 IBS IBU
 
 * REFERENCE
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=8u l=2u $ 20 uA diode, 16 um2 for the trim unit's fixed share
@@ -11,8 +11,7 @@ XMN2 VB7 IREF VSS VSS sg13_lv_nmos w=2u l=2u $ 5 uA through the level-shift resi
 XMP0 PD PD VDD VDD sg13_lv_pmos w=8u l=1u $ 20 uA diode
 XMP1 REP PD VDD VDD sg13_lv_pmos w=20u l=1u ng=2 $ 50 uA, replica plus level shift
 XMP2 IBS PD VDD VDD sg13_lv_pmos w=0.8u l=1u $ 2 uA into the switch replica, charges VBS in 1 us, its compliance clamps VBS under VDD
-XMP3 IBR PD VDD VDD sg13_lv_pmos w=0.9u l=1u $ 2.3 uA more into the IF replica
-XMP4 IBU PD VDD VDD sg13_lv_pmos w=1.73u l=1u $ 4.3 uA, the fixed share of the trim unit bias
+XMP3 IBU PD VDD VDD sg13_lv_pmos w=1.73u l=1u $ 4.3 uA, the fixed share of the trim unit bias
 
 * OUTPUT PAIR REPLICA
 * The replica drain sits 0.15 V above its gate to come closer to the VDS = VDD of the output pair, without starving the PMOS source at 1.08 V.

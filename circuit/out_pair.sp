@@ -1,4 +1,4 @@
-.subckt out_pair VSS QP QN VB7 RFP RFN
+.subckt out_pair VSS QP QN VB7 GP GN RFP RFN
 
 * GATE COUPLING
 XCC1 QP GP cap_cmim w=25.8u l=25.8u $ 1 pF, over ten times the gate capacitance

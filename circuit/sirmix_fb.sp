@@ -4,8 +4,8 @@
 .include tank.sp
 
 .subckt sirmix_fb VDD VSS IFP IFN FBP FBN LOP LON RFP RFN IREF TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XCORE VDD VSS IFP IFN FBP FBN LOP LON IBS IBR VB7 IF_OUTP IF_OUTN RFP RFN core
-XBIAS VDD VSS IREF VB7 IBS IBR IBU bias
+XCORE VDD VSS IFP IFN FBP FBN LOP LON IBS VB7 IF_OUTP IF_OUTN RFP RFN core
+XBIAS VDD VSS IREF VB7 IBS IBU bias
 XDAC VDD VSS IF_OUTP IF_OUTN IBU TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 XTANK VDD VSS RFP RFN tank
 

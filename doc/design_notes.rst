@@ -60,3 +60,32 @@ With Gear integration the tt gain moved 0.049 dB between a 10 ps and a 5 ps maxi
 0.32 dB, then 0.07 dB from 5 ps to 2.5 ps, against our 0.05 dB bound. Gear damps the 2.4 GHz tones more as the step grows,
 so the gain read low. We moved every bench to trapezoidal integration with a 5 ps step. Halving it now moves the
 gain by 0.005 dB at tt and 0.020 dB at ss_hot, and every run of the sign-off converged.
+
+8. Trim steps too large under mismatch
+--------------------------------------
+
+With ten fixed-seed mismatch samples the first DAC gave a largest step of 0.54 mV at tt, 0.51 mV at ss_hot and 0.58 mV
+at ff_cold, and a range of 15.9 mV at ss_cold (``signoff sim signoff/sirmix.toml trim --corner C --samples 10``). Two
+errors added. The 0.5/4 um units matched to about 2.2 %, so the bit-6 carry was off by up to 0.4 LSB, and the single
+1/0.26 um replica copy moved every unit by 4.5 % (sigma of the LSB over the samples).
+
+A sweep of the nominal DAC over process, passives, supply and temperature then showed a larger fault. The LSB followed the
+IF pair's current, and with it the supply and the process, so it ran from 0.267 mV (ss, wcs, 1.08 V, -20 C) to 0.509 mV
+(ff, bcs, 1.32 V, 85 C), over the 0.5 mV limit with no mismatch at all. Fast, hot and 1.32 V is a legal operating
+point that no corner had held.
+
+We made three changes.
+
+- The unit bias now takes half its current from the replica and half from IREF through a new PMOS leg in the bias
+  block. A replica current rises with the supply and a fixed one falls against gm, so the two halves cancel, and the LSB
+  keeps only the temperature drift of the IF pair's gm/ID. The nominal LSB now runs from 0.284 mV (ss_cold) to 0.376 mV
+  (ff, 85 C, 1.32 V).
+- The units are 1.5/12 um at about 0.62 uA, for a current sigma near 0.7 %. The replica and its copy are 4/0.26 um at
+  one tenth of the IF device, and the IREF mirrors in the bias block moved to 2 um length. The LSB sigma over the
+  samples is now about 2.4 %.
+- The trim rows under mismatch carry two corners of the project's own beside the four of the limits, ff at 85 C with
+  best-case passives at 1.08 V and at 1.32 V.
+
+On ten samples at each of the six corners the range is at least 17.3 mV (ss_cold), the largest step 0.428 mV
+(ff, 85 C, 1.32 V) and the smallest step 0.195 mV (ss_cold). The replica and the larger mirrors add 0.11 mW, so supply
+power at tt is 2.63 mW. The unit gate line carries about 19 pF, and start-up is still set by VBS (1.37 us at ss_cold).

@@ -29,8 +29,8 @@ def write_record(path, wanted, leak, gates=True, image=None):
     if gates:
         upper, lower = 0.6 * 2 / math.pi * IF_STAGE, 0.5 * 2 / math.pi * IF_STAGE
         gate = upper * np.cos(2 * np.pi * 2.40e9 * time) + lower * np.cos(2 * np.pi * 2.38e9 * time)
-        columns["v(xdut.xtop.xcore.xout.gp)"] = 0.6 + gate / 2
-        columns["v(xdut.xtop.xcore.xout.gn)"] = 0.6 - gate / 2
+        columns["v(xdut.xtop.xcore.gp)"] = 0.6 + gate / 2
+        columns["v(xdut.xtop.xcore.gn)"] = 0.6 - gate / 2
         columns["v(xdut.xtop.if_outp)"] = 0.45 - 0.5 * IF_STAGE * np.sin(2 * np.pi * 10e6 * time)
         columns["v(xdut.xtop.if_outn)"] = 0.9 - columns["v(xdut.xtop.if_outp)"]
     names = ["time", *columns]

@@ -16,7 +16,7 @@ LO_HZ = 2.39e9
 WANTED_HZ = 2.40e9
 IMAGE_HZ = 2.38e9
 RF_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
-GATE_COLUMNS = ("v(xdut.xtop.xcore.xout.gp)", "v(xdut.xtop.xcore.xout.gn)", "v(xdut.xtop.if_outp)", "v(xdut.xtop.if_outn)")
+GATE_COLUMNS = ("v(xdut.xtop.xcore.gp)", "v(xdut.xtop.xcore.gn)", "v(xdut.xtop.if_outp)", "v(xdut.xtop.if_outn)")
 
 
 def window(path, wanted):
