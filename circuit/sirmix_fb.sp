@@ -10,12 +10,13 @@ XDAC VDD VSS IF_OUTP IF_OUTN IBU TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_
 XTANK VDD VSS RFP RFN tank
 
 * WIRE LOADS
-XW1 IFP VSS cparasitic c=20f $ pin to the IF pair
-XW2 IFN VSS cparasitic c=20f
-XW3 LOP VSS cparasitic c=20f $ pin to the LO coupling caps
-XW4 LON VSS cparasitic c=20f
-XW5 RFP VSS cparasitic c=25f $ core to the tank and the pins
-XW6 RFN VSS cparasitic c=25f
-XW7 IF_OUTP VSS cparasitic c=10f $ DAC to the core
-XW8 IF_OUTN VSS cparasitic c=10f
+* Wiring outside the drawn core only, since its extraction carries every wire inside the 108 x 138 um core.
+XW1 IFP VSS cparasitic c=12f $ 100 um of Metal2 from the pin to the core edge
+XW2 IFN VSS cparasitic c=12f
+XW3 LOP VSS cparasitic c=12f $ 100 um of TopMetal1 from the pin to the core edge
+XW4 LON VSS cparasitic c=12f
+XW5 RFP VSS cparasitic c=20f $ wide metal from the core's top edge to the tank and the pins
+XW6 RFN VSS cparasitic c=20f
+XW7 IF_OUTP VSS cparasitic c=12f $ along the DAC switches and on to the core
+XW8 IF_OUTN VSS cparasitic c=12f
 .ends sirmix_fb
