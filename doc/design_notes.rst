@@ -89,3 +89,13 @@ We made three changes.
 On ten samples at each of the six corners the range is at least 17.3 mV (ss_cold), the largest step 0.428 mV
 (ff, 85 C, 1.32 V) and the smallest step 0.195 mV (ss_cold). The replica and the larger mirrors add 0.11 mW, so supply
 power at tt is 2.63 mW. The unit gate line carries about 19 pF, and start-up is still set by VBS (1.37 us at ss_cold).
+
+9. IF replica of the LO bias left without its current
+-----------------------------------------------------
+
+Drawing the core showed that the IBR port of lo_bias reached no device. The IF replica (XMIR) sat on the net MID and
+carried only the 2 uA of the switch replica above it, while the bias block's 2.3 uA leg pulled IBR to VDD and carried
+nothing. Every figure until then was measured that way. Joining IBR to MID would lift VBS by some tens of millivolts,
+and the peak switch VGS at ss_cold already stood at 1.46 V against the 1.5 V row. We kept the circuit as measured and
+removed the port and the unused PMOS leg. The IF replica now runs at about half the IF pair's current density, which
+still tracks the IF common mode over the corners.

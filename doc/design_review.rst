@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by hand calculation. Every finding is listed with the run that now covers it.
-The last two findings came from a later reading of the plan and concern parts that are not built yet, so for them the fix is
-written into the part's description and the part stands in the pending list.
+R14 and R15 came from a later reading of the plan. R16 to R19 came from a review of the first circuit, in which the trim
+bench was run again with ten mismatch samples, and R20 to R24 from a reading of the revised plan with the first
+circuit's netlists. Findings whose part is not built yet name that part, which stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +102,56 @@ written into the part's description and the part stands in the pending list.
        sideband, checked against a hand-calculated two-tone case. The mixer bench prints the gate envelope against the IF output.
      - iip3, model_agreement (pending). The case holds: at tt the gate envelope peaks at 1.23 times the IF stage output,
        close to (4/pi)·k = 1.22 with k = 0.95 and 0.97 on the two sidebands.
+   * - R16
+     - The trim rows are judged without mismatch. With ten samples the largest step is 0.54 mV at tt, 0.51 mV at ss_hot and
+       0.58 mV at ff_cold, and the range at ss_cold is 15.9 mV. The bit-6 carry and the shared unit bias cause it.
+     - high
+     - Rows of our own for range, largest step and smallest step on ten samples at six corners. The unit bias is half
+       fixed and half from the replica, the units are 1.5/12 um and the replica pair 4/0.26 um (design note 8).
+     - trim_range_mismatch, trim_step_mismatch, trim_monotonic_mismatch
+   * - R17
+     - The start-up figure leaves out the IF stage, the one self-biased block.
+     - medium
+     - settle_us is the latest of the supply current, VBS, VB7 and the IF output common mode.
+     - startup
+   * - R18
+     - The start-up deck states that nothing rings at RF with the LO off, but its 2 ns step cannot show a 2.4 GHz ring.
+     - low
+     - A 5 ps transient after start-up kicks RFP/RFN with a 200 uA pulse and prints the decay over 3 ns
+       (kick_decay_db). A negative resistor of -1 kohm across the outputs on a scratch copy read +5.3 dB.
+     - startup, kick_decay_db at every corner
+   * - R19
+     - Once drawn, core.sp still holds its estimated wire loads, which LVS sees as devices and extraction counts twice.
+     - medium
+     - core.sp has no wire loads. sirmix_fb.sp keeps estimates of the wiring outside the core only.
+     - core LVS (signoff/core.toml), every bench of signoff/sirmix.toml on the extracted core
+   * - R20
+     - Mirrored side columns put one LO coupling cap beside one output coupling cap, so every sample would read about
+       -23 dBc.
+     - high
+     - The LO group and the output group lie on the axis with VSS shields between them, and LO shapes keep more than 8 um
+       from the output nets outside the quad. A row of our own bounds the coupling imbalance at 0.15 fF.
+     - coupling_imbalance (signoff/core.toml), ft_trimmed on the extracted core
+   * - R21
+     - Once the core is drawn, block runs of the model carry no parasitics, so the model reads about 0.9 dB high at ss_hot.
+     - medium
+     - The model's block runs are to read the extracted capacitance of the core's inner nets.
+     - model_agreement (pending, model not built)
+   * - R22
+     - The trim bounds did not close: a 0.25 mV LSB gives 15.4 mV of range with a 2 % chain error, and a 1.8 sigma carry
+       error passes 0.5 mV at ff_cold.
+     - medium
+     - Unit sigma near 0.7 %, an LSB sigma of 2.4 % over the samples, and a nominal LSB from 0.284 to 0.376 mV over the six
+       corners (design note 8).
+     - trim_range_mismatch, trim_step_mismatch
+   * - R23
+     - Matching the replica pair to 2 % costs about 0.29 mW, which the power budget did not count.
+     - medium
+     - The replica pair is matched through its area at one tenth of the IF device, for 0.11 mW with the larger mirrors.
+     - power
+   * - R24
+     - The planned model fault fails no row, and a swapped gate is a slip that the sign-off tool already tries.
+     - medium
+     - Each fault is chosen by its computed effect on a named row and tried once on a copy. The layout fault runs LGN
+       beside the QP riser for 12 um, estimated and measured at 0.2 fF against the 0.15 fF row.
+     - faults in signoff/core.toml; the two circuit faults are pending
