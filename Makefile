@@ -55,4 +55,4 @@ convergence: mixer
 # PLOTS
 # Needs matplotlib, which CI does not install.
 plots: mixer
-	$(PYTHON) tools/plots.py $(MIXER_RUN)/spec/mixer/tt doc/img "tt, schematic"
+	$(PYTHON) tools/plots.py $(MIXER_RUN)/spec/mixer/tt doc/img "tt, extracted core"

@@ -87,7 +87,8 @@ We made three changes.
   best-case passives at 1.08 V and at 1.32 V.
 
 On ten samples at each of the six corners the range is at least 17.3 mV (ss_cold), the largest step 0.428 mV
-(ff, 85 C, 1.32 V) and the smallest step 0.195 mV (ss_cold). The replica and the larger mirrors add 0.11 mW, so supply
+(ff, 85 C, 1.32 V) and the smallest step 0.195 mV (ss_cold). The CI run on the extracted core, whose netlist draws other samples,
+gives 16.8 mV (ss_cold), 0.424 mV (ff, 85 C, 1.32 V) and 0.233 mV (ss_cold). The replica and the larger mirrors add 0.11 mW, so supply
 power at tt is 2.63 mW. The unit gate line carries about 19 pF, and start-up is still set by VBS (1.37 us at ss_cold).
 
 9. IF replica of the LO bias left without its current

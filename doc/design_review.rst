@@ -92,7 +92,8 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
      - high
      - Once the core is drawn, its extracted netlist replaces the schematic in the mixer, feedthrough and model benches at every
        corner, feedthrough with the worst mismatch sample, and the locked rows are taken from those runs.
-     - core layout and extracted benches (pending). The case holds: a scratch copy of the core with 1 fF from LGP to QP read
+     - gain, lo5_gain_delta and ft_trimmed on the extracted core at every corner in signoff/sirmix.toml; model_agreement
+       (pending, model not built). The case holds: a scratch copy of the core with 1 fF from LGP to QP read
        -23.7 dBc at code 64 in the tt mixer bench, against -47.5 dBc without it (10 ps step).
    * - R15
      - A model that sends (2/pi)·k times the IF output through the output pair's cubic term sees half the real envelope, because both

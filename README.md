@@ -11,56 +11,144 @@ cancels the DC offset that the quad would otherwise turn into LO feedthrough.
 
 ```
  IREF 20 uA --> bias --+-- VB7 (output pair gate bias)        IF replica --> trim_dac <-- TRIM6..TRIM0
-                       +-- IBS, IBR --> lo_bias <-- LOP/LON                      | IF_OUTP/N
+                       +-- IBS --> lo_bias <-- LOP/LON       IBU (unit bias) ---^   | IF_OUTP/N
  IFP/IFN --> if_stage --------- IF_OUTP/N ---------> quad --- QP/QN --||--> out_pair --> RFP/RFN
       +---- FBP/FBN (Rf gate ends)            LGP/LGN (LO gates)             tank (L, Q = 10, C) to VDD
- [ core = if_stage + lo_bias + quad + out_pair ]                  [ bias, trim_dac, tank ]
+ [ core, drawn: if_stage + lo_bias + quad + out_pair ]          [ schematic: bias, trim_dac, tank ]
 ```
+
+The core is drawn by `layout/core.py` and every bench simulates its extracted netlist (capacitance only). Bias, trim
+DAC and tank stay schematic, with estimated loads for the wiring outside the core.
 
 ## Results
 
-The figures below come from one `signoff run signoff/sirmix.toml` on 2026-12-24 (schematic view, with junction areas and
-estimated wire loads). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
+The figures below come from the CI run of 2026-12-25 at 00:16 UTC on commit 7671393 (`bash .ci/run` on a fresh clone,
+508 s on 8 cores), unless a row names another run. The view column says what was simulated. "Extracted" means the core
+from its extracted netlist with bias, trim DAC and tank as schematics. The sign-off table labels every row "on the
+schematic", because three of the four cells are not drawn, but each run folder's `cells.spice` begins the core with
+`* core, extracted by Magic`.
+
+The four corners of the specification are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), with worst-case passives at ss and best-case at ff. Feedthrough rows use ten fixed-seed mismatch samples
-at each corner named. Nothing here is extracted yet, and the model rows are not built.
+at each corner named.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.65 | 11.31 | 8.73 | 13.90 | met, schematic |
-| Gain change at 5 dBm LO (dB) | at most 3 | 0.18 | 0.16 | 0.20 | 0.14 | met, schematic |
-| Supply power (mW) | at most 3.5 at tt | 2.52 | 1.76 | 1.81 | 3.47 | met, schematic |
-| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -39.9 | -40.2 | -38.6 | -40.8 | met, schematic |
-| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -25.1 | | | | met, schematic |
-| Trim range, smaller end (mV at the input) | at least 15 | 23.6 | 16.8 | 22.5 | 25.1 | met, schematic |
-| Largest trim step (mV) | at most 0.5 | 0.37 | 0.27 | 0.36 | 0.40 | met, schematic |
-| Smallest trim step (mV) | at least 0 | 0.37 | 0.27 | 0.36 | 0.40 | met, schematic |
-| IF loop phase margin, worse mode (deg) | at least 45 | 79.4 | 79.7 | 82.2 | 77.8 | met, schematic |
-| Start-up settling (us) | at most 2 | 1.03 | 1.39 | 1.33 | 0.77 | met, schematic |
-| Output drain peak (V) | at most 1.8 | 1.55 | 1.39 | 1.31 | 1.73 | met, schematic |
-| Output gate-to-drain peak (V) | at most 1.5 | 1.04 | 0.82 | 0.77 | 1.24 | met, schematic |
-| Switch gate-to-source peak (V) | at most 1.5 | 1.33 | 1.46 | 1.34 | 1.32 | met, schematic |
-| IIP3 at the IF pins (dBm) | at least -10 | | | | | pending, model not built |
-| Model gain against transistors (dB) | at most 1.5 | | | | | pending, model not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | View | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.10 | 10.56 | 8.00 | 13.51 | extracted | met |
+| Gain change at 5 dBm LO (dB) | at most 3 | 0.20 | 0.15 | 0.21 | 0.16 | extracted | met |
+| Supply power (mW) | at most 3.5 at tt | 2.61 | | | | extracted | met |
+| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -42.8 | -36.7 | -38.3 | -37.3 | extracted | met |
+| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -18.3 | | | | extracted | missed, stretch |
+| Trim range, smaller end (mV at the input) | at least 15 | 20.30 | 17.94 | 22.86 | 19.07 | extracted | met |
+| Largest trim step (mV) | at most 0.5 | 0.322 | 0.285 | 0.363 | 0.303 | extracted | met |
+| Smallest trim step (mV) | at least 0 | 0.322 | 0.284 | 0.362 | 0.302 | extracted | met |
+| IF loop phase margin, worse mode (deg) | at least 45 | 78.3 | 80.0 | 81.9 | 76.2 | extracted | met |
+| Start-up settling (us) | at most 2 | 1.04 | 1.39 | 1.33 | 0.78 | extracted | met |
+| Output drain peak (V) | at most 1.8 | 1.54 | 1.37 | 1.29 | 1.71 | extracted | met |
+| Output gate-to-drain peak (V) | at most 1.5 | 1.01 | 0.78 | 0.74 | 1.22 | extracted | met |
+| Switch gate-to-source peak (V) | at most 1.5 | 1.32 | 1.46 | 1.34 | 1.31 | extracted | met |
+| Trim range under mismatch, least of 10 samples (mV) | at least 15 | 19.04 | 16.79 | 21.62 | 17.78 | extracted | met |
+| Largest trim step under mismatch (mV) | at most 0.5 | 0.372 | 0.337 | 0.414 | 0.352 | extracted | met |
+| Smallest trim step under mismatch (mV) | at least 0 | 0.278 | 0.233 | 0.320 | 0.258 | extracted | met |
+| IIP3 at the IF pins (dBm) | at least -10 | | | | | model | pending, model not built |
+| Model gain against transistors (dB) | at most 1.5 | | | | | model | pending, model not built |
 
-The last three stress rows are the project's own. The drain row keeps margin to BVDSS (2.0 V), and the gate rows keep
-the thin-oxide devices under the kit's 1.65 V.
+The stress rows (drain, gate-to-drain and switch gate) and the three trim rows under mismatch are the project's own.
+The drain row keeps margin to BVDSS (2.0 V), and the gate rows keep the thin-oxide devices under the kit's 1.65 V. The
+trim rows hold at DC, so the extracted capacitance does not move them, but the extracted netlist numbers its devices
+differently and so draws other mismatch samples than the schematic.
 
-Only the stretch gain (at least 10 dB at tt) and the untrimmed feedthrough are stretch rows, and both are met. Noise
-figure is not specified and has not been estimated.
+CI also judges every row at four corners of our own. ff_hot_lowv and ff_hot_highv (ff, 85 C, best-case passives, at
+1.08 and 1.32 V) hold the largest trim LSB. ss_bcs (ss, 1.08 V, 85 C, best-case passives) holds the least gain, and
+ff_wcs (ff, 1.32 V, -20 C, worst-case passives) the largest drain peak.
 
-The transients use trapezoidal integration with a 5 ps maximum step, and one 130 ns transient of the whole circuit takes
-about 40 s on one thread at tt. Halving the step to 2.5 ps moved the gain by 0.005 dB at tt and 0.020 dB at ss_hot, and
-the code-64 feedthrough by under 0.01 dB at -47.6 dBc (`make convergence` at tt and the same two decks by hand at
-ss_hot, 2026-12-24). We allow 0.05 dB and 1 dB. Gear integration, which we started with, damps the 2.4 GHz tones and
-needed a finer step (design note 7).
+| Row | ff_hot_lowv | ff_hot_highv | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| Conversion gain (dB) | 8.30 | 10.54 | 7.00 | 14.22 |
+| Gain change at 5 dBm LO (dB) | 0.21 | 0.25 | 0.20 | 0.19 |
+| Trim range (mV) | 23.16 | 23.76 | 22.00 | 19.54 |
+| Largest trim step (mV) | 0.368 | 0.377 | 0.349 | 0.311 |
+| IF loop phase margin (deg) | 81.6 | 79.2 | 83.5 | 75.4 |
+| Start-up settling (us) | 0.81 | 0.77 | 1.09 | 0.96 |
+| Output drain peak (V) | 1.30 | 1.60 | 1.27 | 1.75 |
+| Output gate-to-drain peak (V) | 0.84 | 1.15 | 0.70 | 1.28 |
+| Switch gate-to-source peak (V) | 1.16 | 1.16 | 1.31 | 1.32 |
+| Trim range under mismatch, least (mV) | 21.86 | 22.40 | | |
+| Largest trim step under mismatch (mV) | 0.417 | 0.424 | | |
+
+Five crossings (ff_hot_lowv, ss_bcs, ff_wcs and tt at each supply end) were run once outside CI by `make crossings`,
+and are recorded in `doc/crossings.rst`.
+
+### Schematic against extracted
+
+The schematic figures come from `signoff sim signoff/sirmix.toml mixer trim stability startup --schematic` at the four
+corners and `feedthrough_raw --schematic --samples 10` at tt, run on 2026-12-25 at 00:34 UTC on commit 7671393, and the
+trimmed feedthrough from `signoff sim signoff/sirmix.toml feedthrough --schematic --samples 10` at the four corners on
+commit 1948557, which has the same circuit. The schematic core carries no wire loads of its own.
+
+| Figure | View | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | schematic | 13.27 | 12.15 | 9.57 | 14.40 |
+| | extracted | 12.10 | 10.56 | 8.00 | 13.51 |
+| Feedthrough at code 64, no mismatch (dBc) | schematic | -48.9 | -54.5 | -51.2 | -49.4 |
+| | extracted | -51.5 | -53.1 | -51.6 | -51.7 |
+| Feedthrough after trim, worst of 10 samples (dBc) | schematic | -40.8 | -40.5 | -39.3 | -42.5 |
+| | extracted | -42.8 | -36.7 | -38.3 | -37.3 |
+| Feedthrough before trim, worst of 10 samples (dBc) | schematic | -25.0 | | | |
+| | extracted | -18.3 | | | |
+| Supply power (mW) | schematic | 2.64 | 1.85 | 1.90 | 3.64 |
+| | extracted | 2.61 | | | |
+| Output drain peak (V) | schematic | 1.58 | 1.42 | 1.33 | 1.75 |
+| | extracted | 1.54 | 1.37 | 1.29 | 1.71 |
+| Start-up settling (us) | schematic | 1.02 | 1.36 | 1.30 | 0.77 |
+| | extracted | 1.04 | 1.39 | 1.33 | 0.78 |
+
+The extracted core loses 0.9 to 1.6 dB of gain to the capacitance of its inner nets, and the least gain of any corner
+(7.00 dB at ss_bcs) stays 1.0 dB over the 6 dB row. Without mismatch the drawn core adds no LO feedthrough, since the LO
+and output groups sit on the axis with VSS shields between them (largest coupling imbalance 0.0000 fF against the 0.15
+fF budget). Under mismatch the untrimmed spread is wider on the extracted core. Relative to the wanted tone, the RMS
+leak of its ten samples is 1.75 times that of the schematic's ten, and one sample reads -18.3 dBc, which misses the
+stretch row. The extracted netlist gives each finger its own mismatch draw, so its samples are not the schematic's. With
+ten samples on each side the difference lies at the edge of chance, and we have not found a cause in the circuit. The
+trimmed figure keeps 6.7 dB of margin at its worst sample (ss_cold).
+
+Supply power at ff_cold reaches 3.64 mW on the schematic. The power row binds at tt alone.
+
+## Core layout
+
+![Drawn core](doc/img/core_layout.png)
+
+The core is 108 by 138 um (14904 um²). `layout/core.py` prints two rule measurements from its own geometry, and
+`signoff run signoff/core.toml` checks DRC, LVS and the extraction.
+
+| Measurement | Rule | Drawn core |
+|---|---|---|
+| Largest distance from N+ outside a well to a substrate tie | at most 20 um (LU.b) | 7.303 um |
+| Least space beside wide Metal1 (wider than 0.3 um, run above 1 um) | at least 0.22 um | 0.600 um |
+| Least space beside wide Metal2 to Metal5 (wider than 0.39 um, run above 1 um) | at least 0.24 um | 0.330 um |
+| Least space where width and run pass 10 um | at least 0.6 um | 3.900 um |
+| Least space beside wide TopMetal2 | at least 5 um | no TopMetal2 drawn |
+
+The core's configuration holds two rows of our own on the extracted core alone. The IF stage gain at 10 MHz with the LO
+off lies from 3.22 V/V (ss_hot) to 4.64 V/V (ff_cold) against 3 to 5 V/V. The largest difference between the LGP and LGN
+(and LOP and LON) couplings to QP, QN, GP, GN, RFP and RFN is 0.0000 fF against 0.15 fF. The layout fault
+`tests/faults/lgn_beside_qp.patch` runs the LGN route beside QP, passes DRC and LVS, and is caught by the coupling row.
+Couplings that the row does not cover are not all balanced. IF_OUTP couples 2.22 fF to LGP and IF_OUTN 1.18 fF to LGN,
+and GP and GN carry 15.3 and 11.2 fF to VSS. These were read from the extracted netlist and their effect is in the
+extracted figures above.
 
 ![Output tones at tt](doc/img/spectrum_tt.png)
 
 ![Signal path at tt](doc/img/waveforms_tt.png)
 
-Both plots are made by `tools/plots.py` (`make plots`) from the tt mixer run of the sign-off run above. The wanted tone
-at 2.40 GHz and the image at 2.38 GHz stand 48 dB over the LO at 2.39 GHz with the trim at code 64 and no mismatch.
-The IF stage output carries LO ripple from the switching quad.
+Both plots are made by `tools/plots.py` (`make plots`) from the tt mixer run of the CI run above, on the extracted core.
+The wanted tone at 2.40 GHz and the image at 2.38 GHz stand 51.5 dB over the LO at 2.39 GHz with the trim at code 64 and
+no mismatch. The IF stage output carries LO ripple from the switching quad.
+
+The transients use trapezoidal integration with a 5 ps maximum step. Halving the step to 2.5 ps moved the schematic gain
+by 0.005 dB at tt and 0.020 dB at ss_hot, and the code-64 feedthrough by under 0.01 dB (`make convergence` at tt and the
+same two decks by hand at ss_hot, 2026-12-24, on the schematic). We allow 0.05 dB and 1 dB. Gear integration damps the
+2.4 GHz tones and needed a finer step (design note 7).
 
 ## Pins
 
@@ -81,36 +169,43 @@ calibration of later work is meant to remove that drift.
 
 `signoff` is a required tool, installed on the project's machines and not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands in
-`signoff/pending`, the one list of rows that are not met and parts that are not built.
+`signoff/pending`, the one list of rows that are not met and parts that are not built. `signoff/core.toml` signs off the
+drawn core (DRC, LVS, extraction and its two rows) and ends in SIGNOFF PASS. `signoff/sirmix.toml` judges every row of
+the specification and ends in SIGNOFF OPEN until the model is built.
 
-The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-GNU make.
+The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
+`$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy and pytest, and GNU make. The plots need matplotlib,
+which CI does not install.
 
 | Command | What it does |
 |---|---|
-| `make` | the mixer bench at tt, with its figures |
-| `make test` | the pytest tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make` | the mixer bench at tt on the extracted core, with its figures |
+| `make layout` | draws the core into `build/layout/core.gds` and prints its area and rule measurements |
+| `make layout-png` | the layout plot `doc/img/core_layout.png` from the built GDS |
+| `make test` | the pytest tests of the measurement and layout code, then `signoff run` on each configuration in `signoff/` |
 | `make convergence` | the tt mixer deck again with half the maximum step |
-| `bash .ci/run` | what CI runs: tool checks, the generated netlist check, `make test`, and the pending list |
+| `make crossings` | the shortest bench of each block at five crossings, outside CI (`bench/crossings.toml`) |
+| `make plots` | the spectrum and waveform plots from the tt mixer run |
+| `bash .ci/run` | what CI runs: tool checks, the generated netlist check, the layout, `make test`, and the pending list |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one block a file: if_stage, lo_bias, quad, out_pair, tank, bias, trim_dac (generated by `circuit/trim_dac.py`), core, sirmix_fb, sirmix |
-| `bench/` | ngspice decks: mixer, feedthrough, feedthrough_raw, trim, stability, startup, with the shared sources in drive.sp and trim_word.sp |
-| `tools/` | `tones.py` (tone projection on a uniformly resampled transient) and `mixer_figures.py` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `bench/` | ngspice decks: mixer, feedthrough, feedthrough_raw, trim, stability, startup, core (IF gain of the core alone), with the shared sources in drive.sp and trim_word.sp, and the crossings configuration |
+| `layout/` | `core.py`, which draws the core with the kit's PCells, and `rules.py`, its two rule measurements |
+| `tools/` | `tones.py` (tone projection on a uniformly resampled transient), `mixer_figures.py`, `coupling.py` (coupling imbalance from an extracted netlist), `layout_png.py`, `plots.py` and `crossings.sh` |
+| `signoff/` | the configurations of the whole circuit and of the core, the locked limits and the pending list |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes, the crossings and the plots |
 
 ## Work not built yet
 
-The core is to be drawn by a klayout.db script, extracted, and put back into the mixer, feedthrough and model benches in
-place of the schematic at every corner, with the worst mismatch sample for feedthrough. Its coupling asymmetries can
-only show there, since the DC trim cannot remove them.
+The real-number model, its two-tone bench and the model-agreement row are not built, nor are the two circuit faults and
+the datasheet. All stand in `signoff/pending`.
 
-The real-number model must drive the output pair's third-order term with the envelope of both sidebands, (4/pi)·k times
-the IF stage output, use 3/4·a3 for the cubic term, and take half of each resulting line as one sideband. The mixer bench
-prints k for each sideband at the output pair gates and the peak gate envelope over the IF output (1.23 at tt, against
-(4/pi)·0.96 = 1.22), which the model is to be checked against.
+The model must drive the output pair's third-order term with the envelope of both sidebands, (4/pi)·k times the IF stage
+output, use 3/4·a3 for the cubic term, and take half of each resulting line as one sideband. The mixer bench prints k
+for each sideband at the output pair gates and the peak gate envelope over the IF output (1.19 at tt on the extracted
+core, against (4/pi)·0.93 = 1.18).
