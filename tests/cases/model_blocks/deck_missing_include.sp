@@ -1,0 +1,2 @@
+VIF ifa ifb dc 0
+.include absent.sp

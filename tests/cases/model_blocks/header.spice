@@ -1,0 +1,4 @@
+* tt
+.option seed=1 reltol=1e-4 method=trap
+.temp 27
+.param vdd=1.2

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv", "ff_hot_highv", "ss_bcs", "ff_wcs")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class InputError(Exception):
+    pass
+
+
+# INPUTS
+
+def printed(path, names):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise InputError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{path}: no figure {missing[0]}")
+    return found
+
+
+def table(path, columns):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise InputError(f"{path}: no rows")
+    missing = [column for column in columns if column not in rows[0]]
+    if missing:
+        raise InputError(f"{path}: no column {missing[0]}")
+    return rows
+
+
+def number(row, column, path):
+    try:
+        return float(row[column])
+    except (TypeError, ValueError):
+        raise InputError(f"{path}: {column} = {row[column]!r} is not a number") from None
+
+
+# PLOTS
+
+def gain_plot(run, output):
+    transistor = [printed(run / "spec" / "mixer" / corner / "post.log", ("gain_db", "gain5_db")) for corner in CORNERS]
+    model = [printed(run / "spec" / "model" / corner / "command.log", ("model_gain_db",)) for corner in CORNERS]
+    places = range(len(CORNERS))
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(places, [found["gain_db"] for found in transistor], "o", label="7 dBm LO, extracted core")
+    axes.plot(places, [found["gain5_db"] for found in transistor], "s", mfc="none", label="5 dBm LO, extracted core")
+    axes.plot(places, [found["model_gain_db"] for found in model], "x", ms=8, label="7 dBm LO, model")
+    axes.axhline(6, color="tab:red", lw=1, label="limit")
+    axes.set_xticks(list(places), CORNERS, rotation=30, fontsize=7)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_ylim(0, 16)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "gain_corners.png")
+
+
+def feedthrough_plot(model_csv, sweep_csv, output):
+    model = table(model_csv, ("code", "ft_dbc"))
+    sweep = table(sweep_csv, ("code", "ft_dbc"))
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot([number(row, "code", model_csv) for row in model], [number(row, "ft_dbc", model_csv) for row in model],
+              lw=1, label="model")
+    axes.plot([number(row, "code", sweep_csv) for row in sweep], [number(row, "ft_dbc", sweep_csv) for row in sweep],
+              "o", label="extracted core, transient")
+    axes.axhline(-30, color="tab:red", lw=1, label="limit after trim")
+    axes.set_xlim(48, 80)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("LO feedthrough (dBc)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "feedthrough_code.png")
+
+
+def trim_plot(curve_csv, output):
+    rows = table(curve_csv, ("corner", "code", "offset_mv"))
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        chosen = [row for row in rows if row["corner"] == corner]
+        axes.plot([number(row, "code", curve_csv) for row in chosen],
+                  [number(row, "offset_mv", curve_csv) for row in chosen], lw=1, label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("input-referred offset (mV)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "trim_curve.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet_plots.py")
+    parser.add_argument("--signoff-run", required=True, type=Path, help="a sign-off run folder of signoff/sirmix.toml")
+    parser.add_argument("--ft-sweep", required=True, type=Path, help="code, offset and feedthrough of the transistors")
+    parser.add_argument("--trim-curve", required=True, type=Path, help="offset against code at each corner")
+    parser.add_argument("--output", required=True, type=Path)
+    args = parser.parse_args(argv)
+    args.output.mkdir(parents=True, exist_ok=True)
+    try:
+        gain_plot(args.signoff_run, args.output)
+        feedthrough_plot(args.signoff_run / "spec" / "model" / "tt" / "ft_code.csv", args.ft_sweep, args.output)
+        trim_plot(args.trim_curve, args.output)
+    except InputError as error:
+        print(f"datasheet_plots.py: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,666 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import coupling  # noqa: E402
+import mixer_figures  # noqa: E402
+import tones  # noqa: E402
+
+PROGRAM = "model_blocks.py"
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUIT = ROOT / "circuit"
+DRIVE = ROOT / "bench" / "drive.sp"
+TRIM_WORD = ROOT / "bench" / "trim_word.sp"
+INNER_NETS = ("QP", "QN", "GP", "GN", "LGP", "LGN", "IF_OUTP", "IF_OUTN", "RFP", "RFN")
+PARAMETERS = ("A1", "A3", "ZIN", "K_USB", "K_LSB", "C3", "H_USB", "H_LSB", "H_LO", "VOS_MV", "LSB_MV", "RESIDUAL_V")
+POSITIVE = ("A1", "ZIN", "K_USB", "K_LSB", "H_USB", "H_LSB", "H_LO")
+NONZERO = ("LSB_MV",)
+TRIM_CODES = (32, 64, 96)
+TRIM_BITS = 7
+
+# CUBIC FITS
+# The sweeps stay narrow, so that the fitted cubic is the small-signal term and not a best fit to hard clipping.
+IF_SWEEP_V = 0.12
+IF_SWEEP_STEP_V = 1e-3
+GATE_SWEEP_V = 0.2
+GATE_SWEEP_STEP_V = 2e-3
+FIT_ORDERS = (1, 3, 5, 7)
+FIT_RESIDUAL = 1e-3
+
+# TONE WINDOW
+TRAN = "tran 0.5p 130n 0 5p"
+SETTLE = mixer_figures.SETTLE
+WINDOW = mixer_figures.WINDOW
+STEP = mixer_figures.STEP
+
+ERROR_PATTERNS = (re.compile(r"^\s*error", re.IGNORECASE),
+                  re.compile(r"timestep too small", re.IGNORECASE),
+                  re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+                  re.compile(r"singular matrix", re.IGNORECASE),
+                  re.compile(r"no such vector", re.IGNORECASE))
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+class InputError(Exception):
+    pass
+
+
+FAILURES = (InputError, coupling.InputError, tones.InputError)
+
+
+# NETLIST READING
+
+def cell_views(path):
+    # The sign-off tool marks a drawn cell by a comment line "* NAME, extracted by Magic" above its .subckt.
+    try:
+        lines = Path(path).read_text(encoding="ascii").splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text netlist") from None
+
+    views = {}
+    label = None
+    for line in lines:
+        fields = line.split()
+        if line.startswith("*"):
+            label = line[1:].strip()
+        elif fields and fields[0].lower() == ".subckt":
+            if len(fields) < 2:
+                raise InputError(f"{path}: .subckt with no name")
+            name = fields[1].lower()
+            extracted = label is not None and label.lower().startswith(f"{name}, extracted")
+            views[name] = "extracted" if extracted else "schematic"
+            label = None
+        elif line.strip():
+            label = None
+    if not views:
+        raise InputError(f"{path}: no subcircuits")
+    return views
+
+
+def net_capacitance(path, cell="core", nets=INNER_NETS):
+    """Total capacitance in farads on each net, every capacitor on it counted as if it went to VSS."""
+    pairs, known = coupling.read_capacitance(path, cell)
+    totals = {}
+    for net in nets:
+        key = net.lower()
+        if key not in known:
+            raise InputError(f"{path}: net {net} is not in {cell}")
+        total = sum(value for pair, value in pairs.items() if key in pair and len(pair) == 2)
+        if total <= 0:
+            raise InputError(f"{path}: net {net} carries no extracted capacitance")
+        totals[net] = total * 1e-15
+    return totals
+
+
+def wire_loads(path=CIRCUIT / "sirmix_fb.sp", cell="sirmix_fb"):
+    loads = {}
+    for number, line in coupling.cell_lines(path, cell):
+        fields = line.split()
+        if not fields[0].upper().startswith("XW"):
+            continue
+        if len(fields) < 5 or fields[2].upper() != "VSS" or not fields[4].lower().startswith("c="):
+            raise InputError(f"{path}:{number}: wire load is not 'XWn NET VSS model c=VALUE': {line!r}")
+        net = fields[1].upper()
+        if net in loads:
+            raise InputError(f"{path}:{number}: second wire load on {net}")
+        loads[net] = " ".join([fields[0], net.lower(), "0", *fields[3:]])
+    if not loads:
+        raise InputError(f"{path}: no XW wire loads in {cell}")
+    return loads
+
+
+def subcircuit_text(path):
+    try:
+        lines = Path(path).read_text(encoding="ascii").splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    kept = [line for line in lines if not line.strip().lower().startswith(".include")]
+    if not any(line.lower().startswith(".subckt") for line in kept):
+        raise InputError(f"{path}: no subcircuit")
+    return "\n".join(kept)
+
+
+def drive_elements(path=DRIVE):
+    elements, params = {}, []
+    for _, line in coupling.logical_lines(path):
+        name = line.split()[0]
+        if name.lower() == ".param":
+            params.append(line)
+        elif not name.startswith("."):
+            elements[name.upper()] = line
+    return elements, params
+
+
+def sine(line):
+    match = re.search(r"sin\s*\(([^)]*)\)", line, re.IGNORECASE)
+    if not match or len(match.group(1).split()) < 3:
+        raise InputError(f"no sin() with a frequency in source line {line!r}")
+    return match.group(1).split()
+
+
+def plain_value(text, line):
+    try:
+        return coupling.parse_value(text)
+    except ValueError:
+        raise InputError(f"{text!r} in {line!r} is not a plain number") from None
+
+
+def header_vdd(path):
+    for _, line in coupling.logical_lines(path):
+        match = re.match(r"\.param\s+vdd\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            try:
+                return coupling.parse_value(match.group(1))
+            except ValueError:
+                raise InputError(f"{path}: vdd {match.group(1)!r} is not a number") from None
+    raise InputError(f"{path}: no .param vdd")
+
+
+# SIMULATION RESULTS
+
+def check_log(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise InputError(f"{path}:{number}: {line.strip()}")
+    return text
+
+
+def printed_values(text, names, source="log"):
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            name = match.group(1).lower()
+            if name in found:
+                raise InputError(f"{source}: {name} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise InputError(f"{source}: {name} = {match.group(2)!r} is not a number") from None
+            if not math.isfinite(value):
+                raise InputError(f"{source}: {name} is not finite")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{source}: no value printed for {missing[0]}")
+    return found
+
+
+def read_table(path, columns):
+    try:
+        lines = [line.split() for line in Path(path).read_text(encoding="ascii").splitlines() if line.strip()]
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text table") from None
+    if len(lines) < 3:
+        raise InputError(f"{path}: {max(len(lines) - 1, 0)} data rows, need at least 2")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise InputError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise InputError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    data = np.array(rows)
+    table = {}
+    for column in columns:
+        if column.lower() not in names:
+            raise InputError(f"{path}: no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+# FITTING
+
+def odd_fit(x, y, orders=FIT_ORDERS, residual=FIT_RESIDUAL):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise InputError("fit: x and y must be vectors of one length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise InputError("fit: a point is not finite")
+    if any(order % 2 == 0 for order in orders) or 1 not in orders:
+        raise InputError(f"fit: orders {orders} must be odd and include 1")
+    powers = range(max(orders) + 1)
+    if x.size < 2 * len(powers):
+        raise InputError(f"fit: {x.size} points are too few for {len(powers)} terms")
+    span = np.max(np.abs(x))
+    if not (x.min() < -0.5 * span and x.max() > 0.5 * span):
+        raise InputError("fit: the sweep does not reach both sides of zero")
+
+    # Even terms are fitted too and then dropped, so that a mismatched pair neither bends the odd terms nor fails the
+    # residual check. x is scaled to one so that the x^7 column does not swamp the matrix.
+    scaled = x / span
+    basis = np.column_stack([scaled ** power for power in powers])
+    solution, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < basis.shape[1]:
+        raise InputError("fit: the sweep does not determine every term")
+    error = np.sqrt(np.mean((y - basis @ solution) ** 2))
+    swing = np.max(np.abs(y - solution[0]))
+    if swing <= 0:
+        raise InputError("fit: the response does not move over the sweep")
+    if error > residual * swing:
+        raise InputError(f"fit: residual {error / swing:.2e} of the swing, the polynomial does not follow the sweep")
+    return {order: solution[order] / span ** order for order in orders}
+
+
+def stage_terms(x, y):
+    terms = odd_fit(x, y)
+    return {"a1_dc": abs(terms[1]), "a3": terms[3] * math.copysign(1.0, terms[1])}
+
+
+def pair_terms(x, current):
+    terms = odd_fit(x, current)
+    if terms[1] <= 0:
+        raise InputError("output pair: the drain current difference falls as the gate difference rises")
+    return {"g1": terms[1], "c3": terms[3] / terms[1]}
+
+
+def trim_terms(out_64, out_plus, out_minus, out_32, out_96):
+    """Input-referred offset at code 64 and step per code, as output difference over DC gain."""
+    gain = (out_plus - out_minus) / 2e-3
+    if gain == 0:
+        raise InputError("no DC gain at the IF stage outputs to refer the offset to the input")
+    return {"dc_gain": gain, "vos_mv": out_64 / gain * 1e3,
+            "lsb_mv": (out_96 - out_32) / gain * 1e3 / (TRIM_CODES[2] - TRIM_CODES[0])}
+
+
+def quad_terms(record, amplitude, lo_hz, if_hz):
+    """Sideband factors at the gates over (2/pi) times the source, and the LO line at the RF output."""
+    if not amplitude > 0:
+        raise InputError(f"source amplitude {amplitude:g} V must be positive")
+    names, data = tones.read_record(record)
+    missing = [name for name in ("v(gp)", "v(gn)", "v(rfp)", "v(rfn)") if name not in names]
+    if missing:
+        raise InputError(f"{record}: no column {missing[0]}")
+    times, samples = tones.resample(data[:, 0], data[:, 1:], SETTLE, WINDOW, STEP)
+    column = {name: samples[:, index - 1] for index, name in enumerate(names) if index}
+    gate = column["v(gp)"] - column["v(gn)"]
+    rf = column["v(rfp)"] - column["v(rfn)"]
+    reference = 2 / math.pi * amplitude
+    return {"k_usb": abs(tones.phasor(gate, times, lo_hz + if_hz)) / reference,
+            "k_lsb": abs(tones.phasor(gate, times, lo_hz - if_hz)) / reference,
+            "residual_v": abs(tones.phasor(rf, times, lo_hz))}
+
+
+# PARAMETER FILE
+
+def check_parameters(values):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise InputError(f"parameter {missing[0]} has no value")
+    extra = sorted(set(values) - set(PARAMETERS))
+    if extra:
+        raise InputError(f"{extra[0]} is no model parameter")
+    for name in PARAMETERS:
+        value = values[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(f"parameter {name} = {value!r} is not a finite number")
+        if name in POSITIVE and value <= 0:
+            raise InputError(f"parameter {name} = {value:g} must be positive")
+        if name in NONZERO and value == 0:
+            raise InputError(f"parameter {name} must not be zero")
+
+
+def write_parameters(path, values, views):
+    check_parameters(values)
+    missing = [name for name in PARAMETERS if not views.get(name)]
+    if missing:
+        raise InputError(f"parameter {missing[0]} names no view")
+    lines = [f"`define SIRMIX_{name} {float(values[name]):.9e} // {views[name]}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")
+
+
+# DECKS
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise InputError(f"{path}: no such file")
+        self.views = cell_views(self.netlist)
+        for cell in ("core", "bias", "trim_dac", "tank"):
+            if cell not in self.views:
+                raise InputError(f"{self.netlist}: no cell {cell}")
+        if self.views["core"] != "extracted":
+            raise InputError(f"{self.netlist}: the core is not extracted, so its net capacitance is unknown")
+        self.capacitance = net_capacitance(self.netlist)
+        self.wires = wire_loads()
+        self.drive, self.drive_params = drive_elements()
+        for name in ("VIF", "RIFA", "RIFB", "VLOP", "VLON", "RLOA", "RLOB", "IREF", "RREF", "CLP", "CLN"):
+            if name not in self.drive:
+                raise InputError(f"{DRIVE}: no element {name}")
+        self.if_amplitude = plain_value(sine(self.drive["VIF"])[1], self.drive["VIF"])
+        self.if_hz = plain_value(sine(self.drive["VIF"])[2], self.drive["VIF"])
+        self.lo_hz = plain_value(sine(self.drive["VLOP"])[2], self.drive["VLOP"])
+        if min(self.if_amplitude, self.if_hz, self.lo_hz - self.if_hz) <= 0:
+            raise InputError(f"{DRIVE}: IF amplitude and frequency, and LO frequency less IF, must be positive")
+        self.vdd = header_vdd(self.header)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+
+    def loads(self, nets):
+        # Plain capacitors, as in the extracted netlist, so that the corner does not scale them as it scales cparasitic.
+        lines = []
+        for net in nets:
+            if net in self.capacitance:
+                lines.append(f"CX_{net} {net.lower()} 0 {self.capacitance[net]:.6e}")
+            if net in self.wires:
+                lines.append(self.wires[net])
+        return "\n".join(lines)
+
+    def deck(self, title, blocks, body, control):
+        includes = [f".include {self.header}", f".include {self.netlist}"]
+        includes += [f".include {CIRCUIT / (block + '.sp')}" for block in blocks]
+        text = "\n".join([title, *includes, "", body.strip(), "", ".control", "set num_threads=1",
+                          "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end", ""])
+        return text
+
+    def simulate(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text, encoding="ascii")
+        with open(log, "w") as handle:
+            try:
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                        stderr=subprocess.STDOUT, check=False)
+            except OSError as error:
+                raise InputError(f"ngspice: {error.strerror}") from None
+        if result.returncode != 0:
+            raise InputError(f"{log}: ngspice exited with {result.returncode}")
+        return check_log(log)
+
+    def drive_lines(self, *names):
+        return "\n".join(self.drive[name] for name in names)
+
+    def trim_word(self, code):
+        text = TRIM_WORD.read_text(encoding="ascii")
+        return f".param code={code}\n{text}"
+
+    # RUN 1
+    def if_stage(self):
+        body = f"""
+* IF STAGE WITH THE QUAD OFF
+XIF vdd 0 ifp ifn ifp ifn if_outp if_outn if_stage
+XQ 0 if_outp if_outn 0 0 qp qn quad
+XDAC vdd 0 if_outp if_outn ibu tr6 tr5 tr4 tr3 tr2 tr1 tr0 trim_dac
+XBIAS vdd 0 iref vb7 ibs ibu bias
+VDD vdd 0 {{vdd}}
+{self.drive_lines("IREF", "RREF")}
+{self.trim_word(64)}
+
+* NET CAPACITANCE
+{self.loads(("IFP", "IFN", "IF_OUTP", "IF_OUTN"))}
+
+* IF SOURCE AND OUTPUT PROBE
+VIF ifa ifb dc 0 ac 1
+{self.drive_lines("RIFA", "RIFB")}
+IOUT if_outn if_outp dc 0 ac 0
+"""
+        control = f"""
+op
+let level = (v(if_outp) + v(if_outn)) / 2
+print level
+
+* GAIN AND INPUT RESISTANCE
+ac lin 1 {self.if_hz:.6e} {self.if_hz:.6e}
+let pins = v(ifp) - v(ifn)
+let a1 = mag(v(if_outp) - v(if_outn)) / mag(pins)
+let zin = real(pins / (-i(vif)))
+let pin_share = mag(pins) / mag(v(ifa) - v(ifb))
+print a1 zin pin_share
+
+* OUTPUT RESISTANCE
+alter vif acmag = 0
+alter iout acmag = 1
+ac lin 1 {self.if_hz:.6e} {self.if_hz:.6e}
+let rout = real(v(if_outp) - v(if_outn))
+print rout
+
+* TRANSFER CURVE
+dc vif {-IF_SWEEP_V} {IF_SWEEP_V} {IF_SWEEP_STEP_V}
+wrdata if_stage_dc.txt v(ifp) v(ifn) v(if_outp) v(if_outn)
+"""
+        text = self.deck("Sirmix block run: IF stage with the quad gates at VSS", ("if_stage", "quad"), body, control)
+        found = printed_values(self.simulate("if_stage", text), ("level", "a1", "zin", "pin_share", "rout"),
+                               "if_stage.log")
+        sweep = read_table(self.folder / "if_stage_dc.txt", ("v(ifp)", "v(ifn)", "v(if_outp)", "v(if_outn)"))
+        found.update(stage_terms(sweep["v(ifp)"] - sweep["v(ifn)"], sweep["v(if_outp)"] - sweep["v(if_outn)"]))
+        if found["rout"] <= 0 or found["pin_share"] <= 0:
+            raise InputError("if_stage.log: output resistance or pin share is not positive")
+        return found
+
+    # RUN 2
+    def output_pair(self):
+        lsb, usb = self.lo_hz - self.if_hz, self.lo_hz + self.if_hz
+        shared = f"""
+* OUTPUT PAIR, TANK AND DRIVER LOAD
+XOUT 0 qp qn vb7 gp gn rfp rfn out_pair
+XBIAS vdd 0 iref vb7 ibs ibu bias
+VDD vdd 0 {{vdd}}
+{self.drive_lines("IREF", "RREF", "CLP", "CLN")}
+
+* NET CAPACITANCE
+{self.loads(("GP", "GN", "RFP", "RFN"))}
+"""
+        body = shared + f"""
+XTANK vdd 0 rfp rfn tank
+
+* GATE DRIVE THROUGH THE COUPLING CAPS
+VGA ga 0 dc 0 ac 0.5
+VGB gb 0 dc 0 ac 0.5 180
+RGA ga qp 50
+RGB gb qn 50
+"""
+        control = f"""
+op
+ac lin 3 {lsb:.6e} {usb:.6e}
+let ratio = mag((v(rfp) - v(rfn)) / (v(gp) - v(gn)))
+let h_lsb = ratio[0]
+let h_lo = ratio[1]
+let h_usb = ratio[2]
+let f_lsb = real(frequency[0])
+let f_lo = real(frequency[1])
+let f_usb = real(frequency[2])
+print h_lsb h_lo h_usb f_lsb f_lo f_usb
+"""
+        text = self.deck("Sirmix block run: output pair and tank, small signal", ("out_pair",), body, control)
+        found = printed_values(self.simulate("output_pair_ac", text),
+                               ("h_lsb", "h_lo", "h_usb", "f_lsb", "f_lo", "f_usb"), "output_pair_ac.log")
+        for name, frequency in (("f_lsb", lsb), ("f_lo", self.lo_hz), ("f_usb", usb)):
+            if abs(found[name] - frequency) > 1e-6 * frequency:
+                raise InputError(f"output_pair_ac.log: {name} = {found[name]:g} Hz, expected {frequency:g} Hz")
+
+        # The tank's drain ends are sensed by zero-volt sources so that the drain currents can be read.
+        body = shared + f"""
+XTANK vdd 0 tp tn tank
+VSP tp rfp dc 0
+VSN tn rfn dc 0
+RQA qp 0 50
+RQB qn 0 50
+
+* GATE DIFFERENCE ABOUT VB7
+VDIF da db dc 0
+RDA da gp 50
+RDB db gn 50
+"""
+        control = f"""
+op
+let bias_vb7 = v(vb7)
+print bias_vb7
+dc vdif {-GATE_SWEEP_V} {GATE_SWEEP_V} {GATE_SWEEP_STEP_V}
+wrdata output_pair_dc.txt v(gp) v(gn) i(vsp) i(vsn)
+"""
+        text = self.deck("Sirmix block run: output pair transfer curve", ("out_pair",), body, control)
+        found.update(printed_values(self.simulate("output_pair_dc", text), ("bias_vb7",), "output_pair_dc.log"))
+        sweep = read_table(self.folder / "output_pair_dc.txt", ("v(gp)", "v(gn)", "i(vsp)", "i(vsn)"))
+        found.update(pair_terms(sweep["v(gp)"] - sweep["v(gn)"], sweep["i(vsp)"] - sweep["i(vsn)"]))
+        return found
+
+    # RUN 3
+    def quad(self, stage):
+        amplitude = stage["a1"] * self.if_amplitude * stage["pin_share"]
+        usb, lsb = self.lo_hz + self.if_hz, self.lo_hz - self.if_hz
+        body = f"""
+* IF STAGE AS A THEVENIN SOURCE
+VTHP tha 0 dc {stage["level"]:.6e} sin({stage["level"]:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
+VTHN thb 0 dc {stage["level"]:.6e} sin({stage["level"]:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)
+RTHP tha if_outp {stage["rout"] / 2:.6e}
+RTHN thb if_outn {stage["rout"] / 2:.6e}
+
+* LO BIAS, QUAD, OUTPUT PAIR AND TANK
+XLO vdd 0 lop lon lgp lgn ibs lo_bias
+XQ 0 if_outp if_outn lgp lgn qp qn quad
+XOUT 0 qp qn vb7 gp gn rfp rfn out_pair
+XBIAS vdd 0 iref vb7 ibs ibu bias
+XTANK vdd 0 rfp rfn tank
+VDD vdd 0 {{vdd}}
+{chr(10).join(self.drive_params)}
+{self.drive_lines("VLOP", "VLON", "RLOA", "RLOB", "IREF", "RREF", "CLP", "CLN")}
+
+* NET CAPACITANCE
+{self.loads(("IF_OUTP", "IF_OUTN", "LOP", "LON", "LGP", "LGN", "QP", "QN", "GP", "GN", "RFP", "RFN"))}
+"""
+        control = f"""
+save v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
+{TRAN}
+wrdata quad_tran.txt v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
+"""
+        text = self.deck("Sirmix block run: quad between the IF stage source and the output pair",
+                         ("lo_bias", "quad", "out_pair"), body, control)
+        self.simulate("quad_tran", text)
+        found = quad_terms(self.folder / "quad_tran.txt", amplitude, self.lo_hz, self.if_hz)
+        found["thevenin_v"] = amplitude
+        return found
+
+    # RUN 4
+    def trim(self):
+        def alter_code(code):
+            bits = [(code >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
+            return "\n".join(f"alter vt{bit} dc = {self.vdd * level:.6e}"
+                             for bit, level in zip(range(TRIM_BITS - 1, -1, -1), bits))
+
+        difference = "v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)"
+        body = f"""
+{subcircuit_text(CIRCUIT / "sirmix_fb.sp")}
+{subcircuit_text(CIRCUIT / "sirmix.sp")}
+
+* DEVICE
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+VDD vdd 0 {{vdd}}
+
+* IF PINS SHORTED THROUGH THE SOURCE, LO OFF
+VIF ifa ifb dc 0
+{self.drive_lines("RIFA", "RIFB")}
+VLOP loa 0 dc 0
+VLON lob 0 dc 0
+{self.drive_lines("RLOA", "RLOB", "IREF", "RREF", "CLP", "CLN")}
+{self.trim_word(64)}
+"""
+        control = f"""
+save v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
+op
+let out_64 = {difference}
+print out_64
+
+* DC GAIN AT CODE 64
+alter vif dc = 1m
+op
+let out_plus = {difference}
+print out_plus
+alter vif dc = -1m
+op
+let out_minus = {difference}
+print out_minus
+alter vif dc = 0
+
+* CODES 32 AND 96
+{alter_code(32)}
+op
+let out_32 = {difference}
+print out_32
+{alter_code(96)}
+op
+let out_96 = {difference}
+print out_96
+"""
+        text = self.deck("Sirmix block run: trim operating points on the whole circuit", (), body, control)
+        found = printed_values(self.simulate("trim_op", text),
+                               ("out_64", "out_plus", "out_minus", "out_32", "out_96"), "trim_op.log")
+        return trim_terms(**found)
+
+    # ALL RUNS
+    def run(self):
+        stage = self.if_stage()
+        pair = self.output_pair()
+        quad = self.quad(stage)
+        trim = self.trim()
+        values = {"A1": stage["a1"], "A3": stage["a3"], "ZIN": stage["zin"], "K_USB": quad["k_usb"],
+                  "K_LSB": quad["k_lsb"], "C3": pair["c3"], "H_USB": pair["h_usb"], "H_LSB": pair["h_lsb"],
+                  "H_LO": pair["h_lo"], "VOS_MV": trim["vos_mv"], "LSB_MV": trim["lsb_mv"],
+                  "RESIDUAL_V": quad["residual_v"]}
+        views = self.view_comments()
+        write_parameters(self.folder / "sirmix_params.svh", values, views)
+        details = {"if_level_v": stage["level"], "if_rout_ohm": stage["rout"], "if_pin_share": stage["pin_share"],
+                   "a1_dc": stage["a1_dc"], "thevenin_v": quad["thevenin_v"], "pair_g1_s": pair["g1"],
+                   "vb7_v": pair["bias_vb7"], "trim_dc_gain": trim["dc_gain"]}
+        return values, details
+
+    def view_comments(self):
+        def schematic(blocks, cells):
+            named = ", ".join([f"{block} schematic" for block in blocks]
+                              + [f"{cell} {self.views[cell]}" for cell in cells])
+            return f"{self.corner}, {named}, extracted core net capacitance"
+
+        stage = schematic(("if_stage", "quad (gates at VSS)"), ("bias", "trim_dac"))
+        pair = schematic(("out_pair",), ("bias", "tank"))
+        quad = schematic(("lo_bias", "quad", "out_pair"), ("bias", "tank"))
+        whole = f"{self.corner}, core extracted, " + ", ".join(
+            f"{cell} {self.views[cell]}" for cell in ("bias", "trim_dac", "tank"))
+        return {"A1": stage, "A3": stage, "ZIN": stage, "K_USB": quad, "K_LSB": quad, "C3": pair,
+                "H_USB": pair, "H_LSB": pair, "H_LO": pair, "VOS_MV": whole, "LSB_MV": whole, "RESIDUAL_V": quad}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="Block runs that give the model its parameters.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    options = parser.parse_args(argv)
+    try:
+        for name in ("dir", "header", "netlist"):
+            if not getattr(options, name):
+                raise InputError(f"no --{name} and no $SIGNOFF_{name.upper()}")
+        values, details = Runner(options.dir, options.header, options.netlist).run()
+    except FAILURES as error:
+        print(f"{PROGRAM}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in {**values, **details}.items():
+        print(f"{name.lower()} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -174,8 +174,7 @@ drawn core (DRC, LVS, extraction and its two rows) and ends in SIGNOFF PASS. `si
 the specification and ends in SIGNOFF OPEN until the model is built.
 
 The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
-`$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy and pytest, and GNU make. The plots need matplotlib,
-which CI does not install.
+`$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy, pytest and matplotlib, Icarus Verilog 13 for the model, and GNU make.
 
 | Command | What it does |
 |---|---|
