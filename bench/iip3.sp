@@ -43,9 +43,10 @@ set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn)
 
 * TWO TONES
-* 50 ns of settling and a 500 ns window, which holds whole cycles of every tone, product and the LO.
+* 550 ns of settling, since the bias nodes drift into the third-order lines for several hundred nanoseconds after
+* the LO starts, and a 500 ns window, which holds whole cycles of every tone, product and the LO.
 let first_step = step_set / 10
-tran $&first_step 550n 0 $&step_set
+tran $&first_step 1050n 0 $&step_set
 wrdata rf.txt v(rfp) v(rfn) v(ifp) v(ifn)
 
 setplot const

@@ -135,7 +135,7 @@ A code found at 27 C and 1.2 V drifts with temperature and supply, because the L
 offset has its own drift. ``make trim-drift`` found the code at tt, 27 C and 1.2 V, held it, and took the residual
 offset by operating point at every combination of -20, 27 and 85 C and 1.08, 1.2 and 1.32 V (extracted core, run at
 01:02 UTC on the same circuit). The feedthrough column converts the worst residual with the model's law at tt, which
-is 20·log10(2·Voff·H_LO·Kmean / (H_USB·K_USB·Vpin)) with the -20 dBm IF giving Vpin = DRIFT_VPIN mV at the pins.
+is 20·log10(2·Voff·H_LO·Kmean / (H_USB·K_USB·Vpin)) with the -20 dBm IF giving Vpin = 82.8 mV at the pins.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,26 @@ is 20·log10(2·Voff·H_LO·Kmean / (H_USB·K_USB·Vpin)) with the -20 dBm IF gi
      - Residual at 27 C, 1.2 V (mV)
      - Worst residual (mV), where
      - LO feedthrough there (dBc, model law)
-DRIFT_ROWS
+   * - none
+     - 64
+     - -0.0001
+     - -0.0004 at -20 C, 1.08 V
+     - offset term under -90, so the floor of -51.5 dBc (transient, code 64) stands
+   * - 1
+     - 81
+     - -0.105
+     - +0.862 at 85 C, 1.32 V
+     - -33.8
+   * - 2
+     - 67
+     - +0.099
+     - +0.132 at 85 C, 1.08 V
+     - -50.1
+   * - 3
+     - 62
+     - +0.045
+     - +0.070 at -20 C, 1.08 V
+     - -55.5
 
 The drift grows with the distance of the code from 64, since the LSB moves by about ±12 % over temperature while the
 offset that the code cancels stays. For sample 1 (code 81) the residual swings from -0.76 to +0.86 mV, which keeps the
@@ -238,7 +257,29 @@ Planted faults
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project, and is a slip that could
 be made in this circuit.
 
-FAULT_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Computed effect
+     - Caught by
+   * - ``dac_bit6_phase`` (signoff/sirmix.toml)
+     - the steering switches of DAC bit 6 driven from the opposite phase in ``circuit/trim_dac.py``
+     - the 63 to 64 step becomes -254 units of differential current against +2 for every other step. Tried once at
+       tt, the smallest step read -0.32 mV and the largest 41.0 mV.
+     - trim_monotonic
+   * - ``tank_cap_3x`` (signoff/sirmix.toml)
+     - the tank capacitors drawn 32 by 32 um instead of 18.5 by 18.5 um
+     - the tank resonates near 1.6 GHz and the gain at 2.40 GHz falls by about 20 dB. Tried once at tt, the mixer bench
+       read -8.32 dB. The model moves with it, since its tank comes from a block run, and read H_USB = 0.274 against
+       3.19 and a gain of -8.66 dB.
+     - gain
+   * - ``lgn_beside_qp`` (signoff/core.toml)
+     - the LGN tap of the quad's bottom row run out beside the QP riser in ``layout/core.py``
+     - about 0.2 fF from LGN to QP that LGP does not see, which passes DRC and LVS. Tried once, the coupling imbalance
+       read 0.2032 fF.
+     - coupling_imbalance
 
 Not run
 -------

@@ -100,3 +100,27 @@ nothing. Every figure until then was measured that way. Joining IBR to MID would
 and the peak switch VGS at ss_cold already stood at 1.46 V against the 1.5 V row. We kept the circuit as measured and
 removed the port and the unused PMOS leg. The IF replica now runs at about half the IF pair's current density, which
 still tracks the IF common mode over the corners.
+
+10. Model IIP3 6 dB above the transistors
+-----------------------------------------
+
+The first model took the output pair's cubic term (C3) from a DC sweep of the gate voltage with the drains at the
+supply, and read +1.35 dBm of IIP3 at tt against -4.5 dBm from the two-tone transient of the whole circuit
+(``make iip3-check``). Stage by stage, in a copy of that transient which also recorded the IF stage outputs and the
+output pair gates, the IF stage and the gates held within 1.3 dB of the model's figures, so the error sat at the output
+pair.
+
+- The DC sweep holds the drains at AC ground, and there the pair expands (C3 = +0.554 per V² at tt). Driven at 2.4 GHz
+  with its drains in the tank, the same pair gave +0.243, and in the whole circuit only +0.11 to +0.14. At ss_hot the
+  sign turns, -0.29 in the circuit against +0.355 from the DC sweep.
+- The quad compresses as well (about -0.6 per V² at the gates), which the model had nowhere to carry.
+
+C3 now comes from a two-tone block run at each corner: the IF stage's Thevenin source drives the quad, the output pair
+and the tank at -32 dBm per tone, and C3 is the part of the two third-order lines in phase with a cubic. It carries
+the quad's compression together with the pair's. The model now reads -2.92 dBm at tt and -3.43 dBm at ss_hot, against
+-4.16 and -5.08 dBm from the transistors. The rest (1.2 to 1.7 dB) comes from the IF stage's cubic under the switching
+quad's load, from its second-order common mode mixing at the output pair gates, and from memory, which makes the two
+third-order lines differ. The model holds none of these. The block run adds about 45 s of CPU to each corner.
+
+The same copy showed that the transistor bench's 50 ns of settling read IIP3 0.3 dB low, because the bias nodes drift
+into the third-order lines after the LO starts. Its window now opens at 550 ns.

@@ -87,7 +87,7 @@ def test_zero_line_has_no_level():
 # TWO-TONE RUNS
 
 def write_two_tone(path, level_dbm, fundamental, third, step=2.5e-12):
-    time = np.arange(0, 550e-9 + step / 2, step)
+    time = np.arange(0, 1050e-9 + step / 2, step)
     lines = {2.400e9: fundamental, 2.402e9: fundamental, 2.398e9: third, 2.404e9: 0.5 * third, 2.39e9: 0.02}
     difference = sum(amplitude * np.cos(2 * np.pi * freq * time + 0.3 * index)
                      for index, (freq, amplitude) in enumerate(lines.items()))

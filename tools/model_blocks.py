@@ -41,6 +41,18 @@ SETTLE = mixer_figures.SETTLE
 WINDOW = mixer_figures.WINDOW
 STEP = mixer_figures.STEP
 
+# TWO TONES
+# The bias nodes drift for several hundred nanoseconds after the LO starts, and the drift leaks into the third-order
+# lines, so the window opens at 550 ns. At reltol=1e-4 those lines did not follow the cube of the drive, so this run
+# uses 1e-5.
+TWO_TONE_DBM = -32.0
+TONE_SPACING_HZ = 2e6
+SOURCE_OHM = 100.0
+TWO_TONE_TRAN = "tran 0.5p 1050n 0 5p"
+TWO_TONE_RELTOL = 1e-5
+TWO_TONE_SETTLE = 550e-9
+TWO_TONE_WINDOW = 500e-9
+
 ERROR_PATTERNS = (re.compile(r"^\s*error", re.IGNORECASE),
                   re.compile(r"timestep too small", re.IGNORECASE),
                   re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
@@ -303,6 +315,30 @@ def quad_terms(record, amplitude, lo_hz, if_hz):
             "residual_v": abs(tones.phasor(rf, times, lo_hz))}
 
 
+def cubic_ratios(lines, amplitude):
+    """Cubic over linear term referred to the drive, from the lines at f1, f2, 2f1-f2 and 2f2-f1 (complex)."""
+    low, high, third_low, third_high = lines
+    if not amplitude > 0:
+        raise InputError(f"tone amplitude {amplitude:g} V must be positive")
+    if not (abs(low) > 0 and abs(high) > 0):
+        raise InputError("a fundamental line is zero, so no third-order ratio can be taken")
+    gain_sq = abs(low) * abs(high) / amplitude ** 2
+    return (4 / 3 * third_low * gain_sq / (low ** 2 * np.conj(high)),
+            4 / 3 * third_high * gain_sq / (high ** 2 * np.conj(low)))
+
+
+def chain_cubic(record, amplitude, lo_hz, low_hz, high_hz):
+    """Cubic over linear of the upper sidebands at the RF output, referred to the Thevenin tone, for each line."""
+    names, data = tones.read_record(record)
+    missing = [name for name in ("v(rfp)", "v(rfn)") if name not in names]
+    if missing:
+        raise InputError(f"{record}: no column {missing[0]}")
+    times, samples = tones.resample(data[:, 0], data[:, 1:], TWO_TONE_SETTLE, TWO_TONE_WINDOW, STEP)
+    rf = samples[:, names.index("v(rfp)") - 1] - samples[:, names.index("v(rfn)") - 1]
+    freqs = (low_hz, high_hz, 2 * low_hz - high_hz, 2 * high_hz - low_hz)
+    return cubic_ratios([tones.phasor(rf, times, lo_hz + freq) for freq in freqs], amplitude)
+
+
 # PARAMETER FILE
 
 def check_parameters(values):
@@ -520,13 +556,10 @@ wrdata output_pair_dc.txt v(gp) v(gn) i(vsp) i(vsn)
         return found
 
     # RUN 3
-    def quad(self, stage):
-        amplitude = stage["a1"] * self.if_amplitude * stage["pin_share"]
-        usb, lsb = self.lo_hz + self.if_hz, self.lo_hz - self.if_hz
-        body = f"""
+    def quad_body(self, stage, sources):
+        return f"""
 * IF STAGE AS A THEVENIN SOURCE
-VTHP tha 0 dc {stage["level"]:.6e} sin({stage["level"]:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
-VTHN thb 0 dc {stage["level"]:.6e} sin({stage["level"]:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)
+{sources}
 RTHP tha if_outp {stage["rout"] / 2:.6e}
 RTHN thb if_outn {stage["rout"] / 2:.6e}
 
@@ -543,6 +576,13 @@ VDD vdd 0 {{vdd}}
 * NET CAPACITANCE
 {self.loads(("IF_OUTP", "IF_OUTN", "LOP", "LON", "LGP", "LGN", "QP", "QN", "GP", "GN", "RFP", "RFN"))}
 """
+
+    def quad(self, stage):
+        amplitude = stage["a1"] * self.if_amplitude * stage["pin_share"]
+        level = stage["level"]
+        body = self.quad_body(stage, f"""
+VTHP tha 0 dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
+VTHN thb 0 dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)""".strip())
         control = f"""
 save v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
 {TRAN}
@@ -554,6 +594,34 @@ wrdata quad_tran.txt v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
         found = quad_terms(self.folder / "quad_tran.txt", amplitude, self.lo_hz, self.if_hz)
         found["thevenin_v"] = amplitude
         return found
+
+    # RUN 3, TWO TONES
+    def quad_two_tone(self, stage, quad):
+        tone = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TWO_TONE_DBM / 10))
+        amplitude = stage["a1"] * tone * stage["pin_share"]
+        level = stage["level"]
+        high_hz = self.if_hz + TONE_SPACING_HZ
+        body = self.quad_body(stage, f"""
+VTHP tha thc dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
+VTHP2 thc 0 dc 0 sin(0 {amplitude / 2:.6e} {high_hz:.6e} 0 0 0)
+VTHN thb thd dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)
+VTHN2 thd 0 dc 0 sin(0 {amplitude / 2:.6e} {high_hz:.6e} 0 0 180)""".strip())
+        body += f"\n.option reltol={TWO_TONE_RELTOL:g}\n"
+        control = f"""
+save v(rfp) v(rfn)
+{TWO_TONE_TRAN}
+wrdata quad_two_tone.txt v(rfp) v(rfn)
+"""
+        text = self.deck("Sirmix block run: quad and output pair, two tones from the IF stage source",
+                         ("lo_bias", "quad", "out_pair"), body, control)
+        self.simulate("quad_two_tone", text)
+        low, high = chain_cubic(self.folder / "quad_two_tone.txt", amplitude, self.lo_hz, self.if_hz, high_hz)
+
+        # The model holds no memory, so C3 takes the part of the two third-order lines in phase with a cubic. It
+        # carries the quad's cubic as well as the output pair's, since the model's envelope is linear.
+        envelope = 4 / math.pi * (quad["k_usb"] + quad["k_lsb"]) / 2
+        scale = 0.75 * envelope ** 2
+        return {"c3": ((low + high) / 2).real / scale, "c3_low": low / scale, "c3_high": high / scale}
 
     # RUN 4
     def trim(self):
@@ -616,16 +684,19 @@ print out_96
         stage = self.if_stage()
         pair = self.output_pair()
         quad = self.quad(stage)
+        cubic = self.quad_two_tone(stage, quad)
         trim = self.trim()
         values = {"A1": stage["a1"], "A3": stage["a3"], "ZIN": stage["zin"], "K_USB": quad["k_usb"],
-                  "K_LSB": quad["k_lsb"], "C3": pair["c3"], "H_USB": pair["h_usb"], "H_LSB": pair["h_lsb"],
+                  "K_LSB": quad["k_lsb"], "C3": cubic["c3"], "H_USB": pair["h_usb"], "H_LSB": pair["h_lsb"],
                   "H_LO": pair["h_lo"], "VOS_MV": trim["vos_mv"], "LSB_MV": trim["lsb_mv"],
                   "RESIDUAL_V": quad["residual_v"]}
         views = self.view_comments()
         write_parameters(self.folder / "sirmix_params.svh", values, views)
         details = {"if_level_v": stage["level"], "if_rout_ohm": stage["rout"], "if_pin_share": stage["pin_share"],
                    "a1_dc": stage["a1_dc"], "thevenin_v": quad["thevenin_v"], "pair_g1_s": pair["g1"],
-                   "vb7_v": pair["bias_vb7"], "trim_dc_gain": trim["dc_gain"]}
+                   "vb7_v": pair["bias_vb7"], "trim_dc_gain": trim["dc_gain"], "c3_dc": pair["c3"],
+                   "c3_low_real": cubic["c3_low"].real, "c3_low_imag": cubic["c3_low"].imag,
+                   "c3_high_real": cubic["c3_high"].real, "c3_high_imag": cubic["c3_high"].imag}
         return values, details
 
     def view_comments(self):
@@ -639,7 +710,7 @@ print out_96
         quad = schematic(("lo_bias", "quad", "out_pair"), ("bias", "tank"))
         whole = f"{self.corner}, core extracted, " + ", ".join(
             f"{cell} {self.views[cell]}" for cell in ("bias", "trim_dac", "tank"))
-        return {"A1": stage, "A3": stage, "ZIN": stage, "K_USB": quad, "K_LSB": quad, "C3": pair,
+        return {"A1": stage, "A3": stage, "ZIN": stage, "K_USB": quad, "K_LSB": quad, "C3": quad,
                 "H_USB": pair, "H_LSB": pair, "H_LO": pair, "VOS_MV": whole, "LSB_MV": whole, "RESIDUAL_V": quad}
 
 
