@@ -120,3 +120,15 @@ noise: build/layout/core.gds
 	$(SIGNOFF) sim $(CHARACTERISATION) noise_check --corner tt --samples 0 --out $(CHARACTERISE)/noise/check -j 1
 	$(SIGNOFF) sim $(CHARACTERISATION) noise --corner tt --samples 0 --out $(CHARACTERISE)/noise/mixer -j 1
 	$(PYTHON) tools/characterise.py noise $(CHARACTERISE)/noise
+
+# DATASHEET PLOTS
+# Gain and model runs at every corner come from a sign-off run (make test) unless named, the rest from the
+# characterisation targets. Needs matplotlib.
+DATASHEET_MIXER_RUN ?= build/signoff/sirmix
+DATASHEET_MODEL_RUN ?= build/signoff/sirmix
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --mixer-run $(DATASHEET_MIXER_RUN) --model-run $(DATASHEET_MODEL_RUN) \
+		--ft-sweep $(CHARACTERISE)/ft-sweep/ft_sweep.csv --trim-curve $(CHARACTERISE)/trim-curve/trim_curve.csv \
+		--output doc/img

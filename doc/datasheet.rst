@@ -88,18 +88,265 @@ reaches 1.46 V at ss_cold.
      - Worst measured
    * - Output drain peak
      - 1.8 V
-     - DRAIN_WORST
+     - 1.75 V (ff_wcs)
    * - Output drain-to-gate peak
      - 1.5 V
-     - VGD_WORST
+     - 1.28 V (ff_wcs)
    * - Switch gate-to-source peak
      - 1.5 V
-     - VGS_WORST
+     - 1.46 V (ss_cold)
 
 Results
 -------
 
-RESULTS_TEXT
+The rows are judged at the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C, ss_hot
+at 1.08 V and 85 C, ff_cold at 1.32 V and -20 C, worst-case passives at ss and best-case at ff) and, where a row names no fewer,
+at four corners of our own: ff_hot_lowv and ff_hot_highv (ff, 85 C, best-case passives, 1.08 and 1.32 V), which hold the largest trim LSB,
+ss_bcs (ss, 1.08 V, 85 C, best-case passives), which holds the least gain, and ff_wcs (ff, 1.32 V, -20 C, worst-case
+passives), which holds the largest drain peak. Feedthrough rows take the worst of ten fixed-seed mismatch samples.
+
+The transistor figures come from the sign-off run in CI on 2026-12-25 at 00:16 UTC (commit 7671393). The model figures
+come from ``signoff sim signoff/sirmix.toml model`` at the eight corners on 2026-12-25 at 02:15 UTC (commit 442c87a), whose
+transistor gains equal the CI run's. The circuit did not change between the two. "Extracted" means the drawn core from
+its extracted netlist (capacitance only) with bias, trim DAC and tank as schematics with estimated wiring loads. The
+sign-off's own table labels these rows "on the schematic", because three of the four cells are not drawn, while each
+run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 7 7 7 7 7 7 7 7 9
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot_lowv
+     - ff_hot_highv
+     - ss_bcs
+     - ff_wcs
+     - View
+   * - Conversion gain, 7 dBm LO (dB)
+     - at least 6
+     - 12.10
+     - 10.56
+     - 8.00
+     - 13.51
+     - 8.30
+     - 10.54
+     - 7.00
+     - 14.22
+     - extracted
+   * - Gain change at 5 dBm LO (dB)
+     - at most 3
+     - 0.20
+     - 0.15
+     - 0.21
+     - 0.16
+     - 0.21
+     - 0.25
+     - 0.20
+     - 0.19
+     - extracted
+   * - Supply power (mW)
+     - at most 3.5, tt only
+     - 2.61
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - extracted
+   * - LO feedthrough after trim, worst of 10 samples (dBc)
+     - at most -30
+     - -42.8
+     - -36.7
+     - -38.3
+     - -37.3
+     -
+     -
+     -
+     -
+     - extracted
+   * - LO feedthrough before trim, worst of 10 samples (dBc)
+     - stretch, at most -20
+     - -18.3
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - extracted
+   * - Trim range, smaller end (mV)
+     - at least 15
+     - 20.30
+     - 17.94
+     - 22.86
+     - 19.07
+     - 23.16
+     - 23.76
+     - 22.00
+     - 19.54
+     - extracted
+   * - Largest trim step (mV)
+     - at most 0.5
+     - 0.322
+     - 0.285
+     - 0.363
+     - 0.303
+     - 0.368
+     - 0.377
+     - 0.349
+     - 0.311
+     - extracted
+   * - Smallest trim step (mV)
+     - at least 0
+     - 0.322
+     - 0.284
+     - 0.362
+     - 0.302
+     - 0.367
+     - 0.376
+     - 0.349
+     - 0.309
+     - extracted
+   * - Trim range under mismatch, least of 10 (mV)
+     - at least 15
+     - 19.04
+     - 16.79
+     - 21.62
+     - 17.78
+     - 21.86
+     - 22.40
+     -
+     -
+     - extracted
+   * - Largest trim step under mismatch (mV)
+     - at most 0.5
+     - 0.372
+     - 0.337
+     - 0.414
+     - 0.352
+     - 0.417
+     - 0.424
+     -
+     -
+     - extracted
+   * - Smallest trim step under mismatch (mV)
+     - at least 0
+     - 0.278
+     - 0.233
+     - 0.320
+     - 0.258
+     - 0.325
+     - 0.336
+     -
+     -
+     - extracted
+   * - IF loop phase margin (deg)
+     - at least 45
+     - 78.3
+     - 80.0
+     - 81.9
+     - 76.2
+     - 81.6
+     - 79.2
+     - 83.5
+     - 75.3
+     - extracted
+   * - Start-up settling (us)
+     - at most 2
+     - 1.04
+     - 1.39
+     - 1.33
+     - 0.78
+     - 0.81
+     - 0.77
+     - 1.09
+     - 0.96
+     - extracted
+   * - Output drain peak (V)
+     - at most 1.8
+     - 1.54
+     - 1.36
+     - 1.29
+     - 1.71
+     - 1.30
+     - 1.60
+     - 1.27
+     - 1.75
+     - extracted
+   * - Output drain-to-gate peak (V)
+     - at most 1.5
+     - 1.01
+     - 0.78
+     - 0.74
+     - 1.22
+     - 0.84
+     - 1.15
+     - 0.70
+     - 1.28
+     - extracted
+   * - Switch gate-to-source peak (V)
+     - at most 1.5
+     - 1.32
+     - 1.46
+     - 1.34
+     - 1.30
+     - 1.16
+     - 1.16
+     - 1.31
+     - 1.32
+     - extracted
+   * - IIP3 at the IF pins (dBm)
+     - at least -10
+     - -2.92
+     - -4.99
+     - -3.43
+     - 1.07
+     - -2.62
+     - -3.24
+     - -2.52
+     - -4.26
+     - model
+   * - Model gain (dB)
+     -
+     - 11.80
+     - 10.48
+     - 7.73
+     - 13.21
+     - 7.77
+     - 9.99
+     - 6.51
+     - 14.11
+     - model
+   * - Model gain error against the extracted core (dB)
+     - at most 1.5
+     - 0.30
+     - 0.08
+     - 0.26
+     - 0.30
+     - 0.53
+     - 0.55
+     - 0.49
+     - 0.11
+     - model
+
+Every binding row is met. The stretch rows are gain at tt (at least 10 dB), met at 12.10 dB, and the feedthrough before
+trim (at most -20 dBc), which one sample of ten misses at -18.3 dBc. The model rows use the model's own block runs at
+each corner and one whole-circuit transient on the extracted core.
+
+.. image:: img/gain_corners.png
+
+.. image:: img/spectrum_tt.png
+
+The spectrum is the tt mixer run of the same CI run, with the trim at code 64 and no mismatch. The wanted tone at
+2.40 GHz and the image at 2.38 GHz stand 51.5 dB over the LO at 2.39 GHz.
 
 Trim
 ----
@@ -112,7 +359,7 @@ The code is found from operating points, never by searching in transients:
 #. Take a third operating point at that code and check the residual.
 
 In the sign-off the feedthrough bench does this on each mismatch sample before its transient, and the worst trimmed
-sample reads FT_TRIMMED_WORST.
+sample of the forty reads -36.7 dBc (ss_cold).
 
 .. image:: img/trim_curve.png
 
@@ -126,7 +373,12 @@ run on 2026-12-25 at 01:02 UTC on the circuit of commit aab9f1f). The range is -
 The feedthrough against code comes from ``make ft-sweep`` (transients at nine codes, extracted core, tt, no mismatch,
 run at 01:03 UTC on the same circuit) and from the model at tt. Away from the optimum the feedthrough follows the
 offset, about -24.5 dBc at 2.58 mV (8 LSB) and -31 dBc at 1.29 mV (4 LSB). One LSB off the optimum reads -42.7 and
--45.7 dBc, and the optimum -51.5 dBc. FT_MODEL_TEXT
+-45.7 dBc, and the optimum -51.5 dBc. The model follows the transistors within
+1.0 dB at codes 56 to 63, 68 and 72, where the offset sets the line. It misses the floor near the optimum, with
+-65.0 dBc at code 64 against -51.5 dBc, and -42.1 and -36.1 dBc one and two codes above against -45.7 and -37.8 dBc.
+Its residual comes from the quad's block run, which lumps every extracted capacitance to VSS and so loses the LO's
+coupling onto the IF stage outputs, and whose 30 ns of settling leaves a drift in the window. We use the model for the offset
+part of the feedthrough only.
 
 Drift of a trimmed code
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -177,7 +429,34 @@ Linearity
 The IIP3 row is judged on the model, which takes its cubic terms from block simulations at each corner (IF stage DC
 sweep, output pair DC sweep) and applies the output pair's cubic to the envelope of both sidebands.
 
-IIP3_TEXT
+The model's IIP3 is -2.92 dBm at tt and at least -4.99 dBm (ss_cold) at every corner, against the limit of -10 dBm.
+The output pair's cubic term comes from a two-tone block run of the quad and the output pair driven by the IF stage's
+Thevenin source, because a DC sweep with the drains at the supply shows an expansion that the tank's drain swing
+removes (design note 10).
+
+``make iip3-check`` runs a two-tone transient of the whole circuit at tt (extracted core, tones at 10 and 12 MHz,
+7 dBm LO, code 64, 550 ns of settling and a 500 ns window, 5 ps maximum step), started on 2026-12-25 at 02:13 UTC with
+the circuit and decks of commit 442c87a. IIP3 is referred to the available power per tone of the 100 ohm source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level per tone
+     - IIP3, transistors
+     - IIP3, model
+   * - -28 dBm
+     - -3.95 dBm
+     - -2.92 dBm
+   * - -20 dBm
+     - -4.13 dBm
+     -
+
+The third-order lines rise 3.04 and 2.98 dB per dB between the two levels, and the wanted lines 0.94 dB per dB. A 2.5 ps
+step at -28 dBm moved the third-order lines by -0.07 and -0.05 dB and the IIP3 by +0.02 dB. The model reads 1.0 to
+1.2 dB high at tt. It leaves out the IF stage's cubic under the switching quad's load, the IF stage's second-order common
+mode mixing at the output pair gates, and the memory that makes the two third-order lines differ by about 0.5 dB. With
+the transistors at -4.1 dBm the design keeps about 6 dB over the limit at tt. The transistor check was not run at the
+other corners.
 
 Noise
 -----
@@ -284,4 +563,14 @@ be made in this circuit.
 Not run
 -------
 
-NOT_RUN
+- IIP3, noise and the feedthrough sweep were run at tt only, and the trim drift at the tt process only.
+- The model's feedthrough was not compared with the transistors under mismatch.
+- The schematic view of the core was run at the four corners of the specification only (README), not at the corners
+  of our own.
+- No halved-step run was made on the extracted core except the two-tone check. The step was checked on the schematic
+  at tt and ss_hot (design note 7).
+- The locked benches settle for 30 ns before their 100 ns window. One 430 ns run of the tt mixer deck on the extracted
+  core, made once outside CI, moved the gain by 0.017 dB and read the code-64 feedthrough 1.5 dB lower (-53.0 against
+  -51.5 dBc) with the window opened at 330 ns, so the short settling errs towards more feedthrough there. A longer
+  settling was not run under mismatch.
+- Noise was estimated by .noise in one static phase, and no noise figure is given.

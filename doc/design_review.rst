@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by hand calculation. Every finding is listed with the run that now covers it.
 R14 and R15 came from a later reading of the plan. R16 to R19 came from a review of the first circuit, in which the trim
 bench was run again with ten mismatch samples, and R20 to R24 from a reading of the revised plan with the first
-circuit's netlists. Findings whose part is not built yet name that part, which stands in the pending list.
+circuit's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +48,14 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
      - The first-order k leaves out Ron, switch capacitance, charge sharing and the conduction angle, so a model built on it reads
        1.1 to 2.2 dB high.
      - high
-     - k is taken from a transient. The mixer bench already prints k for each sideband at the output pair gates.
-     - model_agreement (pending, the model is not built)
+     - k is taken from a short transient of the quad in the model's block runs, and the mixer bench prints k for each
+       sideband at the output pair gates.
+     - model_agreement at every corner
    * - R7
      - VBS only 0.1 V under threshold lets the quad load the IF stage at DC.
      - medium
      - VBS from a starved switch replica on an IF replica, 0.28 V above the IF common mode at tt and 0.41 V at ss_cold (design note 5).
-     - trim (DC gain with the quad in place), model_agreement (pending)
+     - trim (DC gain with the quad in place), model_agreement (A1 with the quad gates at VSS)
    * - R8
      - Power is 3.3 to 3.4 mW, not 2.8 mW, with DIBL at VDS = VDD in the output pair.
      - medium
@@ -78,13 +79,14 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
    * - R12
      - A code found at tt drifts to about -25 dBc at 85 C and 1.08 V with a fixed unit current.
      - medium
-     - Tracking unit current (R1). The drift is to be given from the model.
-     - model (pending)
+     - Tracking unit current (R1). A code found at 27 C and 1.2 V leaves at most 0.86 mV of offset over the supply and
+       temperature ranges on three mismatch samples, -33.8 dBc by the model's law (datasheet, drift of a trimmed code).
+     - make trim-drift, outside CI
    * - R13
      - A fault planted on the feedthrough row reruns 40 transients.
      - low
-     - Faults are to aim at trim, stability and the model's block runs.
-     - faults (pending, none planted yet)
+     - The circuit faults aim at the trim bench and the mixer bench.
+     - faults dac_bit6_phase (trim_monotonic) and tank_cap_3x (gain)
    * - R14
      - The acceptance rows on gain, 5 dBm gain, trimmed feedthrough and model agreement judge schematics only. A drawn quad with
        1 fF more coupling from LGP than from LGN to QP gives about -21 dBc of feedthrough that the DC trim cannot remove, and the
@@ -92,8 +94,8 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
      - high
      - Once the core is drawn, its extracted netlist replaces the schematic in the mixer, feedthrough and model benches at every
        corner, feedthrough with the worst mismatch sample, and the locked rows are taken from those runs.
-     - gain, lo5_gain_delta and ft_trimmed on the extracted core at every corner in signoff/sirmix.toml; model_agreement
-       (pending, model not built). The case holds: a scratch copy of the core with 1 fF from LGP to QP read
+     - gain, lo5_gain_delta and ft_trimmed on the extracted core at every corner in signoff/sirmix.toml; model_agreement,
+       whose whole-circuit transient runs on the extracted core. The case holds: a scratch copy of the core with 1 fF from LGP to QP read
        -23.7 dBc at code 64 in the tt mixer bench, against -47.5 dBc without it (10 ps step).
    * - R15
      - A model that sends (2/pi)·k times the IF output through the output pair's cubic term sees half the real envelope, because both
@@ -101,7 +103,7 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
      - high
      - The model drives the output pair with the (4/pi)·k envelope, uses 3/4·a3 for the cubic term and takes half of each line as one
        sideband, checked against a hand-calculated two-tone case. The mixer bench prints the gate envelope against the IF output.
-     - iip3, model_agreement (pending). The case holds: at tt the gate envelope peaks at 1.23 times the IF stage output,
+     - iip3, model_agreement, and the hand-worked two-tone cases of make model-check. The case holds: at tt the gate envelope peaks at 1.23 times the IF stage output,
        close to (4/pi)·k = 1.22 with k = 0.95 and 0.97 on the two sidebands.
    * - R16
      - The trim rows are judged without mismatch. With ten samples the largest step is 0.54 mV at tt, 0.51 mV at ss_hot and
@@ -136,8 +138,10 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
    * - R21
      - Once the core is drawn, block runs of the model carry no parasitics, so the model reads about 0.9 dB high at ss_hot.
      - medium
-     - The model's block runs are to read the extracted capacitance of the core's inner nets.
-     - model_agreement (pending, model not built)
+     - The model's block runs read the extracted capacitance of the core's inner nets from the netlist and add the
+       wiring estimates of sirmix_fb.sp. The model's gain lies within 0.26 dB of the extracted core at ss_hot and within
+       0.55 dB at every corner.
+     - model_agreement
    * - R22
      - The trim bounds did not close: a 0.25 mV LSB gives 15.4 mV of range with a 2 % chain error, and a 1.8 sigma carry
        error passes 0.5 mV at ff_cold.
@@ -154,5 +158,7 @@ circuit's netlists. Findings whose part is not built yet name that part, which s
      - The planned model fault fails no row, and a swapped gate is a slip that the sign-off tool already tries.
      - medium
      - Each fault is chosen by its computed effect on a named row and tried once on a copy. The layout fault runs LGN
-       beside the QP riser for 12 um, estimated and measured at 0.2 fF against the 0.15 fF row.
-     - faults in signoff/core.toml; the two circuit faults are pending
+       beside the QP riser for 12 um, estimated and measured at 0.2 fF against the 0.15 fF row. The circuit faults drive
+       the DAC's bit 6 from the opposite phase and draw the tank capacitors three times too large, which also moves the
+       model's tank response.
+     - faults lgn_beside_qp (coupling_imbalance), dac_bit6_phase (trim_monotonic), tank_cap_3x (gain)

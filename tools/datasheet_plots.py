@@ -62,9 +62,10 @@ def number(row, column, path):
 
 # PLOTS
 
-def gain_plot(run, output):
-    transistor = [printed(run / "spec" / "mixer" / corner / "post.log", ("gain_db", "gain5_db")) for corner in CORNERS]
-    model = [printed(run / "spec" / "model" / corner / "command.log", ("model_gain_db",)) for corner in CORNERS]
+def gain_plot(mixer_run, model_run, output):
+    transistor = [printed(mixer_run / "spec" / "mixer" / corner / "post.log", ("gain_db", "gain5_db"))
+                  for corner in CORNERS]
+    model = [printed(model_run / "spec" / "model" / corner / "command.log", ("model_gain_db",)) for corner in CORNERS]
     places = range(len(CORNERS))
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(places, [found["gain_db"] for found in transistor], "o", label="7 dBm LO, extracted core")
@@ -115,15 +116,16 @@ def trim_plot(curve_csv, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_plots.py")
-    parser.add_argument("--signoff-run", required=True, type=Path, help="a sign-off run folder of signoff/sirmix.toml")
+    parser.add_argument("--mixer-run", required=True, type=Path, help="a run folder of the mixer bench at every corner")
+    parser.add_argument("--model-run", required=True, type=Path, help="a run folder of the model bench at every corner")
     parser.add_argument("--ft-sweep", required=True, type=Path, help="code, offset and feedthrough of the transistors")
     parser.add_argument("--trim-curve", required=True, type=Path, help="offset against code at each corner")
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args(argv)
     args.output.mkdir(parents=True, exist_ok=True)
     try:
-        gain_plot(args.signoff_run, args.output)
-        feedthrough_plot(args.signoff_run / "spec" / "model" / "tt" / "ft_code.csv", args.ft_sweep, args.output)
+        gain_plot(args.mixer_run, args.model_run, args.output)
+        feedthrough_plot(args.model_run / "spec" / "model" / "tt" / "ft_code.csv", args.ft_sweep, args.output)
         trim_plot(args.trim_curve, args.output)
     except InputError as error:
         print(f"datasheet_plots.py: error: {error}", file=sys.stderr)
