@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -10,33 +9,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv", "ff_hot_highv", "ss_bcs", "ff_wcs")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class InputError(Exception):
-    pass
+InputError = characterise.InputError
 
 
 # INPUTS
 
 def printed(path, names):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise InputError(f"{path}: {line.strip()!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise InputError(f"{path}: no figure {missing[0]}")
-    return found
+    found = characterise.figures(characterise.read_text(path), str(path))
+    return {name: characterise.figure(found, name, str(path)) for name in names}
 
 
 def table(path, columns):

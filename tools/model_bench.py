@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mixer_figures  # noqa: E402
 import model_blocks  # noqa: E402
-from model_blocks import CIRCUIT, DRIVE, FAILURES, InputError, PARAMETERS, ROOT  # noqa: E402
+from model_blocks import DRIVE, FAILURES, InputError, PARAMETERS, ROOT  # noqa: E402
 
 PROGRAM = "model_bench.py"
 MODEL_SOURCES = ("model/sirmix_model.sv", "model/sirmix_run.sv")
@@ -74,13 +74,8 @@ def transistor_run(runner):
     columns = " ".join(mixer_figures.RF_COLUMNS + mixer_figures.GATE_COLUMNS)
     drive = "\n".join(inlined(DRIVE))
     body = f"""
-{model_blocks.subcircuit_text(CIRCUIT / "sirmix_fb.sp")}
-{model_blocks.subcircuit_text(CIRCUIT / "sirmix.sp")}
+{model_blocks.whole_circuit()}
 .param code=64
-
-* DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
-VDD vdd 0 {{vdd}}
 
 * SIGNALS, REFERENCE, TRIM AND LOAD
 {drive}

@@ -142,6 +142,16 @@ def subcircuit_text(path):
     return "\n".join(kept)
 
 
+def whole_circuit():
+    """The top levels without their includes, since the netlist carries the cells, and the device on its supply."""
+    return f"""{subcircuit_text(CIRCUIT / "sirmix_fb.sp")}
+{subcircuit_text(CIRCUIT / "sirmix.sp")}
+
+* DEVICE
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+VDD vdd 0 {{vdd}}"""
+
+
 def drive_elements(path=DRIVE):
     elements, params = {}, []
     for _, line in coupling.logical_lines(path):
@@ -632,12 +642,7 @@ wrdata quad_two_tone.txt v(rfp) v(rfn)
 
         difference = "v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)"
         body = f"""
-{subcircuit_text(CIRCUIT / "sirmix_fb.sp")}
-{subcircuit_text(CIRCUIT / "sirmix.sp")}
-
-* DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
-VDD vdd 0 {{vdd}}
+{whole_circuit()}
 
 * IF PINS SHORTED THROUGH THE SOURCE, LO OFF
 VIF ifa ifb dc 0
