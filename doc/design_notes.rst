@@ -124,3 +124,12 @@ third-order lines differ. The model holds none of these. The block run adds abou
 
 The same copy showed that the transistor bench's 50 ns of settling read IIP3 0.3 dB low, because the bias nodes drift
 into the third-order lines after the LO starts. Its window now opens at 550 ns.
+
+11. Model trim code mirrored about 64
+-------------------------------------
+
+The model's first feedthrough law took the offset at a code as VOS - (code - 64)·LSB, while the trim bench defines it
+as VOS + (code - 64)·LSB. With a nonzero offset the model's trim code then landed on the wrong side of 64, although the
+trimmed figure came out the same. The testbench's hand-worked cases had been written to the same wrong sign, so they
+passed. We changed the law and the hand-worked codes (61 for LSB = +0.3 mV and VOS = 1 mV, 67 for LSB = -0.3 mV)
+before the model bench ran on the circuit.
