@@ -1,10 +1,13 @@
 SIGNOFF ?= signoff
+comma := ,
+space := $(subst ,, )
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MIXER_RUN := build/signoff/sirmix.sim.mixer
+COSIM := build/cosim/cal_cosim.vvp
 
-.PHONY: all mixer test pytest signoff convergence netlists plots layout layout-png crossings
+.PHONY: all mixer test pytest signoff convergence netlists plots layout layout-png crossings cosim
 
 all: mixer
 
@@ -18,8 +21,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/layout/core.gds
+signoff: build/layout/core.gds $(COSIM)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+# CO-SIMULATION
+# The calibration benches run the logic inside ngspice from this image.
+cosim: $(COSIM)
+
+$(COSIM): bench/cal_cosim.sv rtl/cal_sar.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ bench/cal_cosim.sv rtl/cal_sar.sv
 
 # LAYOUT
 layout: build/layout/core.gds
@@ -83,7 +94,8 @@ CHARACTERISE := build/characterise
 FT_CODES := 56,60,62,63,64,65,66,68,72
 IIP3_LEVELS := -28,-20
 IIP3_FINE_LEVEL := -28
-.PHONY: trim-drift trim-curve ft-sweep iip3-check noise
+OFFSET_SAMPLES := 30
+.PHONY: trim-drift trim-curve ft-sweep iip3-check noise offset-spread
 
 STAMP = { date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git status --short circuit bench layout tools; } > $(1)/stamp.txt
 
@@ -121,6 +133,45 @@ noise: build/layout/core.gds
 	$(SIGNOFF) sim $(CHARACTERISATION) noise --corner tt --samples 0 --out $(CHARACTERISE)/noise/mixer -j 1
 	$(PYTHON) tools/characterise.py noise $(CHARACTERISE)/noise
 
+# The extracted netlist draws other samples than the schematic, so the two spreads are compared by an F-test.
+offset-spread: build/layout/core.gds
+	rm -rf $(CHARACTERISE)/offset-spread && mkdir -p $(CHARACTERISE)/offset-spread
+	$(call STAMP,$(CHARACTERISE)/offset-spread)
+	$(SIGNOFF) sim $(CHARACTERISATION) offset --corner tt --samples $(OFFSET_SAMPLES) --out $(CHARACTERISE)/offset-spread/extracted -j 2
+	$(SIGNOFF) sim $(CHARACTERISATION) offset --corner tt --samples $(OFFSET_SAMPLES) --schematic --out $(CHARACTERISE)/offset-spread/schematic -j 2
+	$(PYTHON) tools/characterise.py offset-spread $(CHARACTERISE)/offset-spread --samples $(OFFSET_SAMPLES)
+
+# CALIBRATION RECORDS
+# The calibration's maximum step is checked by halving it once, and the feedthrough after calibration is recorded
+# on ten samples at the four corners, which CI runs on fewer.
+CALIBRATION_STEPS_PS := 5000 2500
+CALIBRATED_FT_CORNERS := tt,ss_cold,ss_hot,ff_cold
+CALIBRATED_FT_SAMPLES := 10
+.PHONY: calibration-step calibrated-ft-record calibration-plot
+
+calibration-step: build/layout/core.gds $(COSIM)
+	rm -rf $(CHARACTERISE)/calibration-step && mkdir -p $(CHARACTERISE)/calibration-step
+	$(call STAMP,$(CHARACTERISE)/calibration-step)
+	for step in $(CALIBRATION_STEPS_PS); do \
+	  $(SIGNOFF) sim signoff/sirmix.toml calibration --corner tt --samples 0 --at max_step_ps=$$step \
+	    --out $(CHARACTERISE)/calibration-step/step_$$step -j 1 || exit 1; \
+	done
+	$(PYTHON) tools/characterise.py calibration-step $(CHARACTERISE)/calibration-step --steps $(subst $(space),$(comma),$(CALIBRATION_STEPS_PS))
+
+calibrated-ft-record: build/layout/core.gds $(COSIM)
+	rm -rf $(CHARACTERISE)/calibrated-ft && mkdir -p $(CHARACTERISE)/calibrated-ft
+	$(call STAMP,$(CHARACTERISE)/calibrated-ft)
+	$(SIGNOFF) sim signoff/sirmix.toml calibrated_ft --corner $(CALIBRATED_FT_CORNERS) --samples $(CALIBRATED_FT_SAMPLES) \
+		--out $(CHARACTERISE)/calibrated-ft/run -j 4
+	$(PYTHON) tools/characterise.py calibrated-ft $(CHARACTERISE)/calibrated-ft --corners $(CALIBRATED_FT_CORNERS) \
+		--samples $(CALIBRATED_FT_SAMPLES)
+
+# The search at tt from a sign-off run, sample 1 unless named.
+CALIBRATION_RECORD ?= build/signoff/sirmix/spec/calibration/tt_sample_1/calibration.txt
+
+calibration-plot:
+	$(PYTHON) tools/datasheet_plots.py --calibration $(CALIBRATION_RECORD) --output doc/img
+
 # DATASHEET PLOTS
 # Gain and model runs at every corner come from a sign-off run (make test) unless named, the rest from the
 # characterisation targets. Needs matplotlib.
@@ -132,3 +183,14 @@ datasheet-plots:
 	$(PYTHON) tools/datasheet_plots.py --mixer-run $(DATASHEET_MIXER_RUN) --model-run $(DATASHEET_MODEL_RUN) \
 		--ft-sweep $(CHARACTERISE)/ft-sweep/ft_sweep.csv --trim-curve $(CHARACTERISE)/trim-curve/trim_curve.csv \
 		--output doc/img
+
+# LOGIC
+# The calibration logic's testbench and reset test (with the whole-circuit operating point that pins the sign), and
+# its OpenROAD flow, whose outputs stay in build/flow.
+.PHONY: logic-check flow
+
+logic-check: build/layout/core.gds
+	$(SIGNOFF) sim signoff/sirmix.toml logic --corner tt --out build/logic-check -j 1
+
+flow:
+	bash flow/run.sh

@@ -11,7 +11,8 @@ Sirmix two-tone bench: IF tones at 10 and 12 MHz, upper sideband and third-order
 .csparam step_set={step_ps*1e-12}
 
 * DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
+.include cal_idle.sp
 VDD vdd 0 {vdd}
 
 * IF: two equal tones in series in one floating 100 ohm differential source

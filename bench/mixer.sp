@@ -5,7 +5,8 @@ Sirmix mixer bench: conversion gain at 7 and 5 dBm LO, supply power and device p
 .param code=64
 
 * DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
+.include cal_idle.sp
 VDD vdd 0 {vdd}
 
 * SIGNALS, REFERENCE, TRIM AND LOAD

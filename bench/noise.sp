@@ -6,7 +6,8 @@ Sirmix noise estimate: RF output noise at 2.40 GHz with the LO off and the quad 
 .param code=64
 
 * DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
+.include cal_idle.sp
 VDD vdd 0 {vdd}
 
 * IF: floating 100 ohm differential source, which is the noise input

@@ -6,7 +6,8 @@ Sirmix stability bench: phase margin of the IF stage feedback loops, inputs open
 
 * DEVICE
 * sirmix_fb brings the feedback-resistor ends FBP/FBN out, so that the loop can be broken between FBP and IFP (FBN and IFN).
-XDUT vdd 0 ifp ifn fbp fbn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix_fb
+XDUT vdd 0 ifp ifn fbp fbn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix_fb
+.include cal_idle.sp
 VDD vdd 0 {vdd}
 
 * LOOP BREAK (Tian's method)

@@ -1,4 +1,4 @@
-Sirmix start-up bench: supply current, VBS, VB7 and IF common-mode settling after VDD and IREF ramp up together, then a kick at RF
+Sirmix start-up bench: supply current, VBS, VB7, IF common mode and DAC unit gate settling after VDD and IREF ramp up together, then a kick at RF
 .include ../circuit/sirmix.sp
 
 .param vdd=1.2
@@ -6,7 +6,8 @@ Sirmix start-up bench: supply current, VBS, VB7 and IF common-mode settling afte
 .param tramp=100n
 
 * DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
+.include cal_idle.sp
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 
 * IF: floating 100 ohm differential source, at 0 V
@@ -52,7 +53,7 @@ IKICK rfn rfp dc 0 pulse(0 200u 1 20p 20p 20p 2)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(xdut.xtop.ibs) v(xdut.xtop.vb7) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(rfp) v(rfn)
+save v(vdd) i(vdd) v(xdut.xtop.ibu) v(xdut.xtop.ibs) v(xdut.xtop.vb7) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(rfp) v(rfn)
 save v(tb6) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)
 
 * The 2 ns maximum step resolves the bias settling but says nothing about the RF nodes, which the kick run below covers.
@@ -64,14 +65,16 @@ set startplot = $curplot
 let tramp = 100n
 
 * FINAL VALUES: the mean of the last 200 ns
-let isup = -i(vdd)
+let supply = -i(vdd)
 let vbs = v(xdut.xtop.ibs)
 let vb7 = v(xdut.xtop.vb7)
 let ifcm = (v(xdut.xtop.if_outp) + v(xdut.xtop.if_outn))/2
-meas tran isup_fin avg isup from=9.8u to=10u
+let ug = v(xdut.xtop.ibu)
+meas tran supply_fin avg supply from=9.8u to=10u
 meas tran vbs_fin avg vbs from=9.8u to=10u
 meas tran vb7_fin avg vb7 from=9.8u to=10u
 meas tran ifcm_fin avg ifcm from=9.8u to=10u
+meas tran ug_fin avg ug from=9.8u to=10u
 
 * SETTLING
 * A sample is out of band when it is more than 1 % of the final value away from it. The settle time is that of the first
@@ -80,68 +83,38 @@ meas tran ifcm_fin avg ifcm from=9.8u to=10u
 let n = length(time)
 let idx = vector(n)
 
-let x = isup
-let fin = isup_fin
-let last = vecmax(idx*(abs(x - fin) gt 0.01*abs(fin)))
-if last >= n - 1
-  echo "Error: the supply current never settles into its 1 % band"
-  let last = n - 2
-  let fin = -1
-end
-let settle_supply_us = max(time[last + 1] - tramp, 0)/1u
-if fin < 0
-  let settle_supply_us = 1e3
-end
-
-let x = vbs
-let fin = vbs_fin
-let last = vecmax(idx*(abs(x - fin) gt 0.01*abs(fin)))
-if last >= n - 1
-  echo "Error: VBS never settles into its 1 % band"
-  let last = n - 2
-  let fin = -1
-end
-let settle_vbs_us = max(time[last + 1] - tramp, 0)/1u
-if fin < 0
-  let settle_vbs_us = 1e3
+foreach name supply vbs vb7 ifcm ug
+  let x = $name
+  let fin = {$name}_fin
+  let last = vecmax(idx*(abs(x - fin) gt 0.01*abs(fin)))
+  if last >= n - 1
+    echo "Error: $name never settles into its 1 % band"
+    let settle_{$name}_us = 1e3
+  else
+    let settle_{$name}_us = max(time[last + 1] - tramp, 0)/1u
+  end
 end
 
-let x = vb7
-let fin = vb7_fin
-let last = vecmax(idx*(abs(x - fin) gt 0.01*abs(fin)))
+* UG to 0.1 mV, well inside a tenth of the least LSB at IF_OUT, which the calibration hold-off must outlast
+let last = vecmax(idx*(abs(ug - ug_fin) gt 0.1m))
 if last >= n - 1
-  echo "Error: VB7 never settles into its 1 % band"
-  let last = n - 2
-  let fin = -1
-end
-let settle_vb7_us = max(time[last + 1] - tramp, 0)/1u
-if fin < 0
-  let settle_vb7_us = 1e3
+  echo "Error: ug never settles to 0.1 mV"
+  let settle_ug_fine_us = 1e3
+else
+  let settle_ug_fine_us = max(time[last + 1] - tramp, 0)/1u
 end
 
-let x = ifcm
-let fin = ifcm_fin
-let last = vecmax(idx*(abs(x - fin) gt 0.01*abs(fin)))
-if last >= n - 1
-  echo "Error: the IF output common mode never settles into its 1 % band"
-  let last = n - 2
-  let fin = -1
-end
-let settle_ifcm_us = max(time[last + 1] - tramp, 0)/1u
-if fin < 0
-  let settle_ifcm_us = 1e3
-end
-
-let settle_us = max(max(settle_supply_us, settle_vbs_us), max(settle_vb7_us, settle_ifcm_us))
-let supply_ma = isup_fin*1e3
+let settle_us = max(max(max(settle_supply_us, settle_vbs_us), max(settle_vb7_us, settle_ifcm_us)), settle_ug_us)
+let supply_ma = supply_fin*1e3
 let vbs_v = vbs_fin
 let vb7_v = vb7_fin
 let ifcm_v = ifcm_fin
-print supply_ma vbs_v vb7_v ifcm_v
-print settle_supply_us settle_vbs_us settle_vb7_us settle_ifcm_us
+let ug_v = ug_fin
+print supply_ma vbs_v vb7_v ifcm_v ug_v
+print settle_supply_us settle_vbs_us settle_vb7_us settle_ifcm_us settle_ug_us settle_ug_fine_us
 print settle_us
 
-wrdata startup.txt isup vbs vb7 ifcm
+wrdata startup.txt supply vbs vb7 ifcm ug
 
 * KICK RUN
 * A second transient at the 5 ps step of the RF benches, from the operating point with each supply source held at its
@@ -156,11 +129,12 @@ end
 alter @ikick[pulse] = [ 0 200u 0.5n 20p 20p 20p 2 ]
 tran 1p 5n 0 5p
 
-let start_isup = -i(vdd)[0]
+let start_supply = -i(vdd)[0]
+let start_ug = v(xdut.xtop.ibu)[0]
 let start_vbs = v(xdut.xtop.ibs)[0]
 let start_vb7 = v(xdut.xtop.vb7)[0]
 let start_ifcm = (v(xdut.xtop.if_outp)[0] + v(xdut.xtop.if_outn)[0])/2
-foreach name isup vbs vb7 ifcm
+foreach name supply vbs vb7 ifcm ug
   let final = {$startplot}.{$name}_fin
   if abs(start_$name - final) gt 0.01*abs(final)
     echo "Error: the kick run starts away from the settled $name"

@@ -331,3 +331,89 @@ def test_noise_refuses_a_phase_hold_off_the_lo_peak(tmp_path, capsys):
     log = tmp_path / "mixer/spec/noise/tt/run.log"
     log.write_text(log.read_text().replace("lgp_v = 1.7001", "lgp_v = 1.2001"))
     refused(["noise", tmp_path], capsys, "LGP and LGN are 1.440 V apart")
+
+
+# OFFSET SPREAD
+
+def make_offset(out, view, sample, offset_mv, log="offset_valid.log", lsb_mv=0.32):
+    folder = make_run(out / view / f"spec/offset/tt_sample_{sample}", sample=sample, extracted=view == "extracted")
+    code = min(127, max(0, round(64 - offset_mv / lsb_mv)))
+    text = (CASES / log).read_text().replace("offset_mv = -1.2000000000e+00", f"offset_mv = {offset_mv:.10e}")
+    (folder / "run.log").write_text(text.replace("code = 6.8000000000e+01", f"code = {code:.10e}"))
+    return folder
+
+
+def make_spread(out, extracted, schematic):
+    for view, offsets in (("extracted", extracted), ("schematic", schematic)):
+        for sample, offset in enumerate(offsets, 1):
+            make_offset(out, view, sample, offset)
+
+
+def test_f_distribution_with_two_degrees_matches_its_closed_form():
+    for value, second in ((1.5, 10), (3.0, 29), (0.4, 7)):
+        assert 1 - characterise.f_cdf(value, 2, second) == pytest.approx((1 + 2 * value / second) ** (-second / 2), rel=1e-9)
+
+
+def test_f_quantiles_from_the_tables():
+    assert characterise.f_quantile(0.95, 10, 10) == pytest.approx(2.978, abs=1e-3)
+    assert characterise.f_quantile(0.975, 29, 29) == pytest.approx(2.101, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, ratio", [([2, -2, 0], [1, -1, 0], 2.0), ([1, -1, 0], [2, -2, 0], 0.5)])
+def test_variance_test_is_two_sided(first, second, ratio):
+    test = characterise.variance_test(first, second)
+    assert test["sigma_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert test["p_value"] == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[3.0, -4.0, 0.5], [-4.0, 3.0, 0.5]])
+def test_spread_keeps_the_sign_of_the_worst(values):
+    assert characterise.spread(values)["worst"] == -4.0
+
+
+def test_offset_spread_known_answer(tmp_path, capsys):
+    make_spread(tmp_path, [2, -2, 2, -2, 0], [1, -1, 1, -1, 0])
+    assert characterise.main(["offset-spread", str(tmp_path), "--samples", "5"]) == 0
+    report = (tmp_path / "offset_spread.txt").read_text()
+    assert "extracted: mean +0.000 mV, sigma 2.000 mV, rms 1.789 mV, worst +2.000 mV" in report
+    assert "schematic: mean +0.000 mV, sigma 1.000 mV, rms 0.894 mV" in report
+    assert "sigma ratio extracted/schematic 2.000" in report and "p = 0.208" in report
+    rows = read_csv(tmp_path / "offset_spread.csv")
+    assert rows[0] == ["view", "sample", "offset_mv", "dc_gain", "code", "lsb_mv"]
+    assert rows[1] == ["extracted", "1", "2", "-3.47", "58", "0.32"] and len(rows) == 11
+
+
+def test_offset_spread_narrower_extracted(tmp_path, capsys):
+    make_spread(tmp_path, [1, -1, 1, -1, 0], [2, -2, 2, -2, 0])
+    assert characterise.main(["offset-spread", str(tmp_path), "--samples", "5"]) == 0
+    assert "sigma ratio extracted/schematic 0.500" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, words", [
+    ("offset_garbled.log", "no figure offset_mv"),
+    ("offset_no_gain.log", "no figure dc_gain"),
+    ("offset_code_moved.log", "does not null an offset"),
+    ("transient_op.log", "transient fallback"),
+])
+def test_offset_spread_refuses_a_bad_log(tmp_path, capsys, log, words):
+    make_spread(tmp_path, [2, -2, 1], [1, -1, 0.5])
+    shutil.copy(CASES / log, tmp_path / "schematic/spec/offset/tt_sample_2/run.log")
+    refused(["offset-spread", tmp_path, "--samples", "3"], capsys, words)
+    assert not (tmp_path / "offset_spread.csv").exists()
+
+
+def test_offset_spread_refuses_a_missing_sample(tmp_path, capsys):
+    make_spread(tmp_path, [2, -2, 1], [1, -1])
+    refused(["offset-spread", tmp_path, "--samples", "3"], capsys, "tt_sample_3")
+
+
+def test_offset_spread_refuses_an_extracted_core_as_schematic(tmp_path, capsys):
+    make_spread(tmp_path, [2, -2, 1], [1, -1, 0.5])
+    make_run(tmp_path / "schematic/spec/offset/tt_sample_1", "offset_valid.log", sample=1)
+    refused(["offset-spread", tmp_path, "--samples", "3"], capsys, "not the schematic")
+
+
+def test_offset_spread_refuses_a_sample_without_mismatch(tmp_path, capsys):
+    make_spread(tmp_path, [2, -2, 1], [1, -1, 0.5])
+    make_run(tmp_path / "extracted/spec/offset/tt_sample_2", "offset_valid.log", sample=0)
+    refused(["offset-spread", tmp_path, "--samples", "3"], capsys, "mismatch models missing")

@@ -45,7 +45,8 @@ def test_total_capacitance_per_net():
 
 def test_views_from_the_netlist_comments():
     assert model_blocks.cell_views(CASES / "cells.spice") == {
-        "core": "extracted", "bias": "schematic", "trim_dac": "schematic", "tank": "schematic"}
+        "core": "extracted", "bias": "schematic", "trim_dac": "schematic", "tank": "schematic",
+        "comparator": "schematic"}
     assert model_blocks.cell_views(CASES / "schematic_core.spice")["core"] == "schematic"
 
 

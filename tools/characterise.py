@@ -40,6 +40,9 @@ FUNDAMENTAL_HZ = (2.400e9, 2.402e9)
 THIRD_ORDER_HZ = (2.398e9, 2.404e9)
 RF_COLUMNS = ("v(rfp)", "v(rfn)")
 LO_GATE_PEAK = 0.97
+CALIBRATION_FIGURES = ("code_found", "code_reference", "residual_lsb", "done_us")
+FT_CALIBRATED_FIGURES = ("code_found", "code_reference", "ft_dbc")
+STEP_RESIDUAL_LSB = 0.05
 
 
 # RUN FOLDERS
@@ -480,6 +483,179 @@ def noise(out):
     print("\n".join(report))
 
 
+# OFFSET SPREAD
+
+def incomplete_beta(x, a, b):
+    """Regularised incomplete beta function I_x(a, b), by Lentz's continued fraction."""
+    if not (a > 0 and b > 0 and 0 <= x <= 1):
+        raise InputError(f"incomplete beta outside its domain: x {x:g}, a {a:g}, b {b:g}")
+    if x in (0, 1):
+        return float(x)
+    if x > (a + 1) / (a + b + 2):
+        return 1 - incomplete_beta(1 - x, b, a)
+    front = math.exp(math.lgamma(a + b) - math.lgamma(a) - math.lgamma(b) + a * math.log(x) + b * math.log1p(-x)) / a
+    tiny = 1e-300
+    c, d = 1.0, 1 - (a + b) * x / (a + 1)
+    d = 1 / (d if abs(d) > tiny else tiny)
+    result = d
+    for m in range(1, 500):
+        for numerator in (m * (b - m) * x / ((a + 2 * m - 1) * (a + 2 * m)),
+                          -(a + m) * (a + b + m) * x / ((a + 2 * m) * (a + 2 * m + 1))):
+            d = 1 + numerator * d
+            d = 1 / (d if abs(d) > tiny else tiny)
+            c = 1 + numerator / c
+            c = c if abs(c) > tiny else tiny
+            result *= c * d
+        if abs(c * d - 1) < 1e-14:
+            return front * result
+    raise InputError(f"incomplete beta did not converge at x {x:g}, a {a:g}, b {b:g}")
+
+
+def f_cdf(value, first, second):
+    if not (first > 0 and second > 0):
+        raise InputError("the F distribution needs positive degrees of freedom")
+    if value <= 0:
+        return 0.0
+    return incomplete_beta(first * value / (first * value + second), first / 2, second / 2)
+
+
+def f_quantile(share, first, second):
+    low, high = 0.0, 1.0
+    while f_cdf(high, first, second) < share:
+        high *= 2
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if f_cdf(middle, first, second) < share else (low, middle)
+    return (low + high) / 2
+
+
+def variance_test(first, second):
+    """Two-sided F-test of the variances of two samples, with a 95 % interval on the ratio of their sigmas."""
+    if len(first) < 3 or len(second) < 3:
+        raise InputError("the F-test needs at least three values on each side")
+    spreads = []
+    for values in (first, second):
+        mean = sum(values) / len(values)
+        spreads.append(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    if not spreads[1] > 0:
+        raise InputError("the second sample has no spread")
+    ratio = spreads[0] / spreads[1]
+    degrees = (len(first) - 1, len(second) - 1)
+    below = f_cdf(ratio, *degrees)
+    p_value = min(1.0, 2 * min(below, 1 - below))
+    interval = tuple(math.sqrt(ratio / f_quantile(share, *degrees)) for share in (0.975, 0.025))
+    return {"variance_ratio": ratio, "sigma_ratio": math.sqrt(ratio), "p_value": p_value, "sigma_interval": interval}
+
+
+def offset_rows(folder, sample, extracted):
+    check_run(folder, "tt", sample, extracted)
+    if not extracted and EXTRACTED_MARK in read_text(Path(folder) / "cells.spice"):
+        raise InputError(f"{folder}: cells.spice holds the extracted core, not the schematic")
+    source = Path(folder) / "run.log"
+    found = figures(run_log(folder), source)
+    offset, gain, code, lsb = (figure(found, name, source) for name in ("offset_mv", "dc_gain", "code", "lsb_mv"))
+    if lsb == 0 or gain == 0:
+        raise InputError(f"{source}: no trim LSB or no DC gain")
+    # Code 64 itself lies off the line through codes 32 and 96 by the DAC's INL, well under one code.
+    expected = min(CODES - 1, max(0, round(64 - offset / lsb)))
+    if abs(code - expected) > 1:
+        raise InputError(f"{source}: code {code:g} does not null an offset of {offset:g} mV with {lsb:g} mV steps")
+    return [sample, f"{offset:.6g}", f"{gain:.6g}", int(code), f"{lsb:.6g}"]
+
+
+def spread(values):
+    count = len(values)
+    mean = sum(values) / count
+    return {"mean": mean, "sigma": math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)),
+            "rms": math.sqrt(sum(value ** 2 for value in values) / count), "worst": max(values, key=abs)}
+
+
+def offset_spread(out, samples):
+    out = Path(out)
+    if samples < 3:
+        raise InputError("--samples must be at least 3")
+    views = {"extracted": True, "schematic": False}
+    table, offsets = [], {}
+    for view, extracted in views.items():
+        rows = [offset_rows(out / view / f"spec/offset/tt_sample_{sample}", sample, extracted)
+                for sample in range(1, samples + 1)]
+        table += [[view, *row] for row in rows]
+        offsets[view] = [float(row[1]) for row in rows]
+    write_csv(out / "offset_spread.csv", ["view", "sample", "offset_mv", "dc_gain", "code", "lsb_mv"], table)
+
+    report = [f"Input-referred offset at code 64, tt, samples 1 to {samples}"]
+    for view in views:
+        summary = spread(offsets[view])
+        report.append(f"{view}: mean {summary['mean']:+.3f} mV, sigma {summary['sigma']:.3f} mV, "
+                      f"rms {summary['rms']:.3f} mV, worst {summary['worst']:+.3f} mV")
+    test = variance_test(offsets["extracted"], offsets["schematic"])
+    low, high = test["sigma_interval"]
+    report.append(f"sigma ratio extracted/schematic {test['sigma_ratio']:.3f} (95 % interval {low:.3f} to {high:.3f}), "
+                  f"F = {test['variance_ratio']:.3f} with {samples - 1} and {samples - 1} degrees of freedom, "
+                  f"two-sided p = {test['p_value']:.3f}")
+    (out / "offset_spread.txt").write_text("\n".join(report) + "\n")
+    print("\n".join(report))
+
+
+# CALIBRATION
+
+def calibration_figures(source):
+    found = figures(read_text(source), source)
+    return {name: figure(found, name, source) for name in CALIBRATION_FIGURES}
+
+
+def check_header(folder, sample):
+    """The mismatch models and seed of a command bench's run, whose header stands in for a deck."""
+    header = read_text(Path(folder) / "header.spice")
+    models = re.findall(r"(?m)^\.lib \S*cornerMOSlv\.lib (\S+)\s*$", header)
+    seeds = re.findall(r"(?m)^\.option seed=(\d+)\b", header)
+    if len(models) != 1 or not models[0].endswith("_mismatch") or seeds != [str(sample)]:
+        raise InputError(f"{folder}: header.spice is not mismatch sample {sample}")
+
+
+def calibration_step(out, steps):
+    out = Path(out)
+    if len(steps) != 2 or steps[1] * 2 != steps[0]:
+        raise InputError("--steps takes a maximum step and its half, in ps")
+    runs = []
+    for step in steps:
+        folder = out / f"step_{step:g}" / "spec/calibration/tt"
+        check_run(folder, "tt")
+        found = calibration_figures(folder / "run.log")
+        deck = read_text(folder / "run.sp")
+        if not re.search(rf"(?m)^\.param max_step_ps={step:g}\s*$", deck):
+            raise InputError(f"{folder}: run.sp does not set max_step_ps={step:g}")
+        runs.append(found)
+    moved = abs(runs[0]["residual_lsb"] - runs[1]["residual_lsb"])
+    same = runs[0]["code_found"] == runs[1]["code_found"]
+    report = [f"{step:g} ps: code {found['code_found']:g}, reference {found['code_reference']:g}, "
+              f"residual {found['residual_lsb']:+.4f} LSB, CAL_DONE at {found['done_us']:.4f} us"
+              for step, found in zip(steps, runs)]
+    report.append(f"code {'unchanged' if same else 'changed'}, residual moved {moved:.4f} LSB "
+                  f"(at most {STEP_RESIDUAL_LSB:g}): {'met' if same and moved < STEP_RESIDUAL_LSB else 'missed'}")
+    (out / "calibration_step.txt").write_text("\n".join(report) + "\n")
+    print("\n".join(report))
+
+
+def calibrated_ft(out, corners, samples):
+    out = Path(out)
+    table = []
+    for corner in corners:
+        for sample in range(1, samples + 1):
+            folder = out / "run/spec/calibrated_ft" / f"{corner}_sample_{sample}"
+            check_header(folder, sample)
+            source = folder / "command.log"
+            found = figures(read_text(source), source)
+            code, reference, ft = (figure(found, name, source) for name in FT_CALIBRATED_FIGURES)
+            table.append([corner, sample, int(code), int(reference), f"{ft:.2f}"])
+    write_csv(out / "calibrated_ft.csv", ["corner", "sample", "code", "reference_code", "ft_dbc"], table)
+    for corner in corners:
+        rows = [row for row in table if row[0] == corner]
+        worst = max(rows, key=lambda row: float(row[4]))
+        errors = [abs(row[2] - row[3]) for row in rows]
+        print(f"{corner}: worst {worst[4]} dBc at sample {worst[1]}, code errors at most {max(errors)} LSB")
+
+
 # COMMAND LINE
 
 def numbers(text):
@@ -509,6 +685,16 @@ def build_parser():
     command.add_argument("--fine-step", type=float, default=0.0)
     command = commands.add_parser("noise")
     command.add_argument("out")
+    command = commands.add_parser("offset-spread")
+    command.add_argument("out")
+    command.add_argument("--samples", type=int, required=True)
+    command = commands.add_parser("calibration-step")
+    command.add_argument("out")
+    command.add_argument("--steps", type=numbers, required=True)
+    command = commands.add_parser("calibrated-ft")
+    command.add_argument("out")
+    command.add_argument("--corners", required=True)
+    command.add_argument("--samples", type=int, required=True)
     return parser
 
 
@@ -525,6 +711,12 @@ def main(argv=None):
             if len(set(args.levels)) != 2:
                 raise InputError("--levels takes two different levels")
             iip3(args.out, args.levels, args.step, args.fine_step)
+        elif args.command == "offset-spread":
+            offset_spread(args.out, args.samples)
+        elif args.command == "calibration-step":
+            calibration_step(args.out, args.steps)
+        elif args.command == "calibrated-ft":
+            calibrated_ft(args.out, args.corners.split(","), args.samples)
         else:
             noise(args.out)
     except InputError as error:

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import tones  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv", "ff_hot_highv", "ss_bcs", "ff_wcs")
 InputError = characterise.InputError
@@ -98,16 +99,44 @@ def trim_plot(curve_csv, output):
     figure.savefig(output / "trim_curve.png")
 
 
+def calibration_plot(record, output):
+    try:
+        columns, values = tones.read_record(record)
+    except tones.InputError as error:
+        raise InputError(str(error)) from None
+    for column in ("diff", "code_trace"):
+        if column not in columns:
+            raise InputError(f"{record}: no column {column}")
+    time_us = values[:, 0] * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    upper.plot(time_us, values[:, columns.index("diff")] * 1e3, lw=0.8)
+    upper.set_ylabel("IF_OUTP - IF_OUTN (mV)")
+    upper.grid(alpha=0.3)
+    lower.step(time_us, values[:, columns.index("code_trace")], where="post", lw=0.8)
+    lower.set_ylabel("CAL_CODE")
+    lower.set_xlabel("time from the supply ramp (us)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "calibration_tt.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_plots.py")
-    parser.add_argument("--mixer-run", required=True, type=Path, help="a run folder of the mixer bench at every corner")
-    parser.add_argument("--model-run", required=True, type=Path, help="a run folder of the model bench at every corner")
-    parser.add_argument("--ft-sweep", required=True, type=Path, help="code, offset and feedthrough of the transistors")
-    parser.add_argument("--trim-curve", required=True, type=Path, help="offset against code at each corner")
+    parser.add_argument("--mixer-run", type=Path, help="a run folder of the mixer bench at every corner")
+    parser.add_argument("--model-run", type=Path, help="a run folder of the model bench at every corner")
+    parser.add_argument("--ft-sweep", type=Path, help="code, offset and feedthrough of the transistors")
+    parser.add_argument("--trim-curve", type=Path, help="offset against code at each corner")
+    parser.add_argument("--calibration", type=Path, help="the record of a calibration run, alone")
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args(argv)
     args.output.mkdir(parents=True, exist_ok=True)
     try:
+        if args.calibration:
+            calibration_plot(args.calibration, args.output)
+            return 0
+        missing = [name for name in ("mixer_run", "model_run", "ft_sweep", "trim_curve") if getattr(args, name) is None]
+        if missing:
+            raise InputError(f"--{missing[0].replace('_', '-')} is needed for the datasheet plots")
         gain_plot(args.mixer_run, args.model_run, args.output)
         feedthrough_plot(args.model_run / "spec" / "model" / "tt" / "ft_code.csv", args.ft_sweep, args.output)
         trim_plot(args.trim_curve, args.output)

@@ -19,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
 DRIVE = ROOT / "bench" / "drive.sp"
 TRIM_WORD = ROOT / "bench" / "trim_word.sp"
+CAL_IDLE = ROOT / "bench" / "cal_idle.sp"
+CALIBRATION_PINS = "cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0"
 INNER_NETS = ("QP", "QN", "GP", "GN", "LGP", "LGN", "IF_OUTP", "IF_OUTN", "RFP", "RFN")
 PARAMETERS = ("A1", "A3", "ZIN", "K_USB", "K_LSB", "C3", "H_USB", "H_LSB", "H_LO", "VOS_MV", "LSB_MV", "RESIDUAL_V")
 POSITIVE = ("A1", "ZIN", "K_USB", "K_LSB", "H_USB", "H_LSB", "H_LO")
@@ -148,8 +150,9 @@ def whole_circuit():
 {subcircuit_text(CIRCUIT / "sirmix.sp")}
 
 * DEVICE
-XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 sirmix
-VDD vdd 0 {{vdd}}"""
+XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 {CALIBRATION_PINS} cmp_en cmp_ck swap cmp sirmix
+VDD vdd 0 {{vdd}}
+{CAL_IDLE.read_text(encoding="ascii")}"""
 
 
 def drive_elements(path=DRIVE):
@@ -388,7 +391,7 @@ class Runner:
             if not path.is_file():
                 raise InputError(f"{path}: no such file")
         self.views = cell_views(self.netlist)
-        for cell in ("core", "bias", "trim_dac", "tank"):
+        for cell in ("core", "bias", "trim_dac", "tank", "comparator"):
             if cell not in self.views:
                 raise InputError(f"{self.netlist}: no cell {cell}")
         if self.views["core"] != "extracted":
@@ -451,11 +454,13 @@ class Runner:
 * IF STAGE WITH THE QUAD OFF
 XIF vdd 0 ifp ifn ifp ifn if_outp if_outn if_stage
 XQ 0 if_outp if_outn 0 0 qp qn quad
-XDAC vdd 0 if_outp if_outn ibu tr6 tr5 tr4 tr3 tr2 tr1 tr0 trim_dac
+XDAC vdd 0 if_outp if_outn ibu tr6 tr5 tr4 tr3 tr2 tr1 tr0 {CALIBRATION_PINS} trim_dac
+XCMP vdd 0 if_outp if_outn cmp_en cmp_ck swap cmp comparator
 XBIAS vdd 0 iref vb7 ibs ibu bias
 VDD vdd 0 {{vdd}}
 {self.drive_lines("IREF", "RREF")}
 {self.trim_word(64)}
+{CAL_IDLE.read_text(encoding="ascii")}
 
 * NET CAPACITANCE
 {self.loads(("IFP", "IFN", "IF_OUTP", "IF_OUTN"))}
@@ -710,11 +715,11 @@ print out_96
                               + [f"{cell} {self.views[cell]}" for cell in cells])
             return f"{self.corner}, {named}, extracted core net capacitance"
 
-        stage = schematic(("if_stage", "quad (gates at VSS)"), ("bias", "trim_dac"))
+        stage = schematic(("if_stage", "quad (gates at VSS)"), ("bias", "trim_dac", "comparator"))
         pair = schematic(("out_pair",), ("bias", "tank"))
         quad = schematic(("lo_bias", "quad", "out_pair"), ("bias", "tank"))
         whole = f"{self.corner}, core extracted, " + ", ".join(
-            f"{cell} {self.views[cell]}" for cell in ("bias", "trim_dac", "tank"))
+            f"{cell} {self.views[cell]}" for cell in ("bias", "trim_dac", "tank", "comparator"))
         return {"A1": stage, "A3": stage, "ZIN": stage, "K_USB": quad, "K_LSB": quad, "C3": quad,
                 "H_USB": pair, "H_LSB": pair, "H_LO": pair, "VOS_MV": whole, "LSB_MV": whole, "RESIDUAL_V": quad}
 

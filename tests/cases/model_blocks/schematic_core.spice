@@ -22,3 +22,8 @@ XMFX OUTN UG VSS VSS sg13_lv_nmos w=1.5u l=12u ng=1
 L1 VDD RFP 6n
 L2 VDD RFN 6n
 .ends tank
+
+* comparator
+.subckt comparator VDD VSS INP INN EN CK SWAP OUT
+XS1 INP EN LP VSS sg13_lv_nmos w=3u l=0.26u ng=2
+.ends comparator

@@ -1,0 +1,18 @@
+# ROUTED DESIGN AT ONE CORNER
+read_liberty $::env(TIMING_LIB)
+read_verilog $::env(TIMING_NETLIST)
+link_design cal_sar
+read_sdc $::env(TIMING_SDC)
+read_spef $::env(TIMING_SPEF)
+set_propagated_clock [all_clocks]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# REPORTS
+check_setup -verbose
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
+puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
