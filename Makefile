@@ -144,7 +144,7 @@ offset-spread: build/layout/core.gds
 # CALIBRATION RECORDS
 # The calibration's maximum step is checked by halving it once, and the feedthrough after calibration is recorded
 # on ten samples at the four corners, which CI runs on fewer.
-CALIBRATION_STEPS_PS := 5000 2500
+CALIBRATION_STEPS_PS := 500 250
 CALIBRATED_FT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 CALIBRATED_FT_SAMPLES := 10
 .PHONY: calibration-step calibrated-ft-record calibration-plot

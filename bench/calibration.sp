@@ -1,18 +1,15 @@
-Sirmix calibration bench: power-up with the LO off, the logic's two chopped searches through d_cosim, and the operating-point code
+Sirmix calibration bench: power-up with the LO off and the logic's two chopped searches through d_cosim
 .include ../circuit/sirmix.sp
 
 .param vdd=1.2
-.param code=64
 .param tramp=100n
-.param release=200n
+.param release=110n
 .param clock_hz=32meg
-.param max_step_ps=5000
+.param max_step_ps=500
 .csparam max_step={max_step_ps*1e-12}
 .csparam cal_supply={vdd}
-.csparam cal_ramp={tramp}
 .csparam cal_clock={clock_hz}
 .csparam release_time={release}
-.csparam release_edge={release + 1n}
 
 * DEVICE
 XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
@@ -34,9 +31,15 @@ RLOB lob lon 50
 IREF 0 iref pwl(0 0 {tramp} 20u)
 RREF iref 0 5meg
 
-* TRIM WORD
-* The pin word is used only by the operating points that find the reference code.
-.include trim_word.sp
+* TRIM PINS
+* Unused with CAL_SEL high, and tied low.
+RT6 tr6 0 1k
+RT5 tr5 0 1k
+RT4 tr4 0 1k
+RT3 tr3 0 1k
+RT2 tr2 0 1k
+RT1 tr1 0 1k
+RT0 tr0 0 1k
 
 * DRIVER LOAD
 CLP rfp 0 150f
@@ -46,18 +49,56 @@ CLN rfn 0 150f
 .include cal_logic.sp
 
 .control
-* XSPICE would tighten trtol from 7 to 1 for the whole circuit, which triples the run for no gain at the LO-off
-* nodes, so it keeps the value of every other bench.
+* XSPICE would tighten trtol from 7 to 1 for the whole circuit, so it keeps the value of every other bench. The
+* 500 ps maximum step is what resolves the latch: at 5 ns a step could cross its regeneration and flip a decision.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(vdd) v(cal_done) v(cal_oor) v(cmp) v(cmp_en) v(swap)
+save v(xdut.xtop.if_outp) v(xdut.xtop.if_outn) v(cal_done) v(cal_oor) v(cmp) v(swap)
 save v(cc6) v(cc5) v(cc4) v(cc3) v(cc2) v(cc1) v(cc0)
 
-.include cal_transient.sp
+* CALIBRATION
+* The run pauses when CAL_DONE rises and goes on for four clocks at the code found, with the noise source off, or
+* fails if CAL_DONE has not risen five microseconds after the reset release.
+let half = cal_supply / 2
+let limit = release_time + 5u
+stop when v(cal_done) > $&half
+tran 10p $&limit 0 $&max_step
+delete all
+let last = length(time) - 1
+if v(cal_done)[last] > half
+  let done_time = time[last]
+  let done_us = (done_time - release_time) / 1u
+else
+  echo Error: CAL_DONE did not rise within 5 us of the reset release
+  let done_time = time[last]
+  let done_us = 1e3
+end
+let pause = done_time + 4 / cal_clock
+alter @vnoise[trrandom] = [ 2 1u 0 0 0 ]
+stop when time > $&pause
+resume
+delete all
 
-* FIGURES
-let code_error_lsb = abs(code_found - code_reference)
-print code_reference code_found code_error_lsb done_us oor lsb_out_mv residual_lsb reference_32_mv reference_96_mv
+* CODE AND FLAGS
+let last = length(time) - 1
+let code_found = 0
+foreach bit 6 5 4 3 2 1 0
+  let code_found = code_found + 2^$bit * (v(cc$bit)[last] gt half)
+end
+let oor = v(cal_oor)[last] gt half
+let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+let window_from = time[last] - 2 / cal_clock
+let window_to = time[last]
+meas tran residual_v avg diff from=$&window_from to=$&window_to
+let residual_mv = residual_v * 1e3
+print code_found done_us oor residual_mv
+
+* TRACE
+let code_trace = 0 * time
+foreach bit 6 5 4 3 2 1 0
+  let code_trace = code_trace + 2^$bit * (v(cc$bit) gt half)
+end
+wrdata calibration.txt diff code_trace v(cmp) v(swap) v(cal_done)
 .endc
 .end

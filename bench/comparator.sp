@@ -1,4 +1,4 @@
-Sirmix comparator bench: offset, resolution time, settling, power, idle current and idle load of the calibration comparator on the IF stage
+Sirmix comparator bench: trip points in both swap states, chopped residual, hysteresis, resolution time, settling, power, idle current and idle load of the calibration comparator on the IF stage
 .include ../circuit/core.sp
 .include ../circuit/bias.sp
 .include ../circuit/trim_dac.sp
@@ -35,26 +35,38 @@ IACP 0 ifop dc 0 ac 1u
 IACN 0 ifon dc 0 ac 1u
 
 * IF SOURCE
-* Floating in 100 ohm. ESEARCH follows the search integrator below, VIF holds the trip level found and VSTEP adds the
-* steps of the resolution run.
+* Floating in 100 ohm. ESEARCH follows the search integrator below, VIF holds the centre of a search or the trip
+* level found, VPRE adds the preset steps of the fine searches and VSTEP the steps of the resolution run.
 VIF ifa ifs dc 0
 ESEARCH ifs ifm level 0 1
-VSTEP ifm ifb dc 0 pwl(0 0 1 0)
+VPRE ifm ifn2 dc 0 pulse(0 0 0 10p 10p {period - 20p} {pair})
+VSTEP ifn2 ifb dc 0 pwl(0 0 1 0)
 RIFA ifa ifp 50
 RIFB ifb ifn 50
 
-* SEARCH
-* A binary search inside one transient. In a 2 ns window after each calibration clock edge from the second on, the
-* level moves by 4 mV / 2^k at the pins, up when OUT is high (IF_OUT falls as the pins rise) and down when it is low.
-* The first strobe after the operating point only settles the latch. The window is a pulse, so that its edges are
-* time steps and every step comes out exact.
+* SEARCHES
+* Binary searches inside one transient each, in a 2 ns window after a calibration clock edge. Both move the pins up
+* when the decision says IF_OUT lies above the trip point (IF_OUT falls as the pins rise), and down otherwise. The
+* windows are pulses, so that their edges are time steps and every step comes out exact.
+* The coarse search decides at every strobe from the second on, by 8 mV / 2^k at the pins. The first strobe after
+* the operating point only settles the latch.
+* A fine search pairs its strobes. The first of each pair is preset 2 mV at IF_OUT to one side of the trip point, so
+* the decision before each search decision has a known sign, and the level moves after the second, by the voltage
+* on FSPAN halved at each step. With SWAP high, OUT high means IF_OUT lies below the trip point. A 10 mV preset left
+* 30 uV of IF stage settling at the next strobe, which read as hysteresis.
+* The pair period is a parameter of its own, because a B source took {2*period} as text and divided by 2 alone.
 .param period={2*half}
-.param span=4m
+.param pair={4*half}
+.param span=8m
 BSEARCH 0 level i = v(search_on) * (v(out) > {vdd/2} ? 1 : -1) * {span/2n} * pow(2, 1 - floor(time/{period})) * v(window)
+BFINE 0 level i = v(fine_on) * ((v(out) > {vdd/2}) != (v(swap) > {vdd/2}) ? 1 : -1) * v(fspan)/2e-9 * pow(0.5, floor(time/{pair})) * v(fwindow)
 CSEARCH level 0 1
 RSEARCH level 0 1e12
 VWINDOW window 0 pulse(0 1 {2*period} 10p 10p 1.99n {period})
+VFWINDOW fwindow 0 pulse(0 1 {pair} 10p 10p 1.99n {pair})
 VSEARCH search_on 0 dc 1
+VFINE fine_on 0 dc 0
+VFSPAN fspan 0 dc 0
 
 * LO OFF AND REFERENCE
 RLOP lop 0 50
@@ -119,43 +131,96 @@ end
 let null_level = -null_diff/null_slope
 alter vif dc = $&null_level
 
-* OFFSET SEARCH
-* Eleven decisions leave a step of 2 uV at the pins. The offset is the IF_OUT differential that the comparator sees at
-* the level after the last decision, and the first step gives the gain from the pins.
-tran 50p 390n 0 200p
+* COARSE SEARCH
+* SWAP low. Seven decisions leave the level within 63 uV at the pins of the trip point, which centres the fine
+* searches, and the first step gives the gain from the pins.
+tran 50p 265.6n 0 200p
 let supply = v(vdd)[0]
 let hv = supply/2
 let if_diff = v(ifop) - v(ifon)
 meas tran start_diff avg if_diff from=44n to=46n
 meas tran step_diff avg if_diff from=75n to=77n
 meas tran step_level avg v(level) from=75n to=77n
-meas tran trip_diff avg if_diff from=386n to=390n
-meas tran trip_level avg v(level) from=386n to=390n
+meas tran coarse_level avg v(level) from=255n to=264n
 meas tran cm avg v(ifop) from=13n to=15n
 set last = $curplot
 setplot const
 let supply = {$last}.supply
 let hv = supply/2
 let gain = ({$last}.step_diff - {$last}.start_diff)/{$last}.step_level
-let offset_mv = {$last}.trip_diff*1e3
-let trip_level = {$last}.trip_level
+let coarse_level = {$last}.coarse_level
 let cm = {$last}.cm
 destroy $last
 if abs(gain) lt 0.5
   echo "Error: no gain from the IF pins to IF_OUT"
   quit
 end
-if abs(trip_level) gt 3.9m
-  echo "Error: the trip point lies outside the search span"
+if abs(coarse_level) gt 7.9m
+  echo "Error: the trip point lies outside the coarse search span"
   quit
 end
+
+* FINE SEARCHES
+* Six decisions each over 0.5 mV at IF_OUT, in both swap states and after a decision of either sign. With SWAP high
+* the trip point lies near the mirror of the coarse one, and the preset changes side. The trip point is the IF_OUT
+* differential at the level left by the last decision, read just before the next strobe.
+alter vsearch dc = 0
+alter vfine dc = 1
+let fine_span = 0.5m/abs(gain)
+alter vfspan dc = $&fine_span
+let trips = vector(4)
+let levels = vector(4)
+let case = 0
+foreach swapped 0 1
+  let side = 1 - 2*$swapped
+  let centre = null_level + side*coarse_level
+  alter vif dc = $&centre
+  let swap_level = $swapped*supply
+  alter @vswap[pwl] = [ 0 $&swap_level 1 $&swap_level ]
+  foreach previous 1 -1
+    let preset = $previous*side*2m/gain
+    alter @vpre[pulse] = [ 0 $&preset 0 10p 10p 31.23n 62.5n ]
+    set index = "$&case"
+    tran 50p 437.5n 0 200p
+    let if_diff = v(ifop) - v(ifon)
+    meas tran fine_trip avg if_diff from=419n to=421.8n
+    meas tran fine_level avg v(level) from=419n to=421.8n
+    set last = $curplot
+    setplot const
+    let trips[$index] = {$last}.fine_trip
+    let levels[$index] = {$last}.fine_level
+    destroy $last
+    if abs(levels[$index]) gt 0.95*fine_span
+      echo "Error: a trip point lies outside the fine search span"
+      quit
+    end
+    let case = case + 1
+  end
+end
+alter vfine dc = 0
+alter @vpre[pulse] = [ 0 0 0 10p 10p 31.23n 62.5n ]
+
+* TRIP POINTS
+* At IF_OUT. The residual is what the mean of the two chopped searches keeps, and the hysteresis is the larger
+* move of the trip point with the sign of the previous decision.
+let trip_low_after_high_mv = trips[0]*1e3
+let trip_low_after_low_mv = trips[1]*1e3
+let trip_high_after_high_mv = trips[2]*1e3
+let trip_high_after_low_mv = trips[3]*1e3
+let trip_low_mv = (trips[0] + trips[1])/2*1e3
+let trip_high_mv = (trips[2] + trips[3])/2*1e3
+let residual_mv = (trip_low_mv + trip_high_mv)/2
+let moves = vector(2)
+let moves[0] = abs(trips[0] - trips[1])*1e3
+let moves[1] = abs(trips[2] - trips[3])*1e3
+let hysteresis_mv = vecmax(moves)
+let trip_level = coarse_level + (levels[0] + levels[1])/2
 
 * RESOLUTION, POWER AND SETTLING
 * The first strobe after the operating point only settles the latch, 0.77 mV below the trip point. IF_OUT then sits
 * 77 uV above, below and above it, with each step half a clock before its strobe, so the output flips at each. Then at one clock edge the code steps by 64 and the
 * swap toggles. At the next strobe the latch input differential must follow -IF_OUT within 0.1 LSB. The IF output's
 * own residual is taken against its value one clock later, which makes it a lower bound.
-alter vsearch dc = 0
 let trip_level = trip_level + null_level
 alter vif dc = $&trip_level
 let dv = 77u/gain
@@ -242,6 +307,8 @@ let idle_imbalance_ff = abs(idle_load_p_ff - idle_load_n_ff)
 let cm_v = cm
 let if_gain = gain
 print cm_v if_gain lsb_out_mv
-print offset_mv resolution_ns settle_lsb if_settle_lsb power_uw idle_na idle_load_p_ff idle_load_n_ff idle_load_ff idle_imbalance_ff idle_feed_db
+print trip_low_after_high_mv trip_low_after_low_mv trip_high_after_high_mv trip_high_after_low_mv
+print trip_low_mv trip_high_mv residual_mv hysteresis_mv
+print resolution_ns settle_lsb if_settle_lsb power_uw idle_na idle_load_p_ff idle_load_n_ff idle_load_ff idle_imbalance_ff idle_feed_db
 .endc
 .end

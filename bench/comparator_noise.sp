@@ -66,7 +66,8 @@ REN enb en 1k
 
 * INTEGRATOR HOLD
 * For .noise the integration nodes are held at their mid-window level and their currents are read as voltages by
-* H1 to H4. The hold resistors are open in the transient and noiseless.
+* H1 to H4. The tail-cut gates are held high, as they are until the latch decides. The hold resistors are open in
+* the transient and noiseless.
 VH1 hold1 0 dc 0.9
 VH2 hold2 0 dc 0.9
 VS1 hold1 s1 0
@@ -83,22 +84,29 @@ RH3 s3 xalone.d1 1e12 noisy=0
 RH4 s4 xalone.d2 1e12 noisy=0
 H3 n3 0 VS3 1
 H4 n4 0 VS4 1
+VHU holdu 0 dc {vdd}
+RHU1 holdu xcmp.und 1e12 noisy=0
+RHU2 holdu xalone.und 1e12 noisy=0
 
 .control
-save v(ck) v(ifop) v(ifon) v(xcmp.d1) v(xcmp.d2) v(xcmp.outp) v(xcmp.outn) v(vdd) i(vs1) i(vs2) i(vs3) i(vs4)
+save v(ck) v(ifop) v(ifon) v(xcmp.d1) v(xcmp.d2) v(xcmp.outp) v(xcmp.outn) v(xcmp.und) v(vdd) i(vs1) i(vs2) i(vs3) i(vs4)
 save v(n1) v(n2) v(n3) v(n4)
 
 * INTEGRATION WINDOW
-* From the clock edge at which the integration nodes have left the supply by 20 mV to the edge at which the latch
-* outputs have split by 0.1 V, at the second strobe. The hold level is the integration nodes' mean between the two.
+* From the clock edge at which the integration nodes have left the supply by 20 mV to the first of two edges at
+* the second strobe: the latch outputs split by 0.1 V, or the tail cut stops the integration. The hold level is
+* the integration nodes' mean between the two.
 tran 50p 62.5n 0 200p
 let supply = v(vdd)[0]
+let half_supply = supply/2
 let dcm = (v(xcmp.d1) + v(xcmp.d2))/2
 let split = abs(v(xcmp.outp) - v(xcmp.outn))
 let start_level = supply - 20m
 meas tran window_start when dcm=$&start_level fall=1 td=40n
-meas tran window_end when split=0.1 rise=1 td=40n
-meas tran dcm_end find dcm when split=0.1 rise=1 td=40n
+meas tran window_split when split=0.1 rise=1 td=40n
+meas tran window_cut when v(xcmp.und)=$&half_supply fall=1 td=40n
+let window_end = min(window_split, window_cut)
+meas tran dcm_end find dcm at=$&window_end
 set last = $curplot
 setplot const
 let supply = {$last}.supply
@@ -117,6 +125,9 @@ alter rh1 resistance = 1m
 alter rh2 resistance = 1m
 alter rh3 resistance = 1m
 alter rh4 resistance = 1m
+alter vhu dc = $&supply
+alter rhu1 resistance = 1m
+alter rhu2 resistance = 1m
 
 * TRANSCONDUCTANCE
 save all

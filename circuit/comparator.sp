@@ -27,50 +27,74 @@ XCK6 CKI CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * INPUT SWAP
 * The IF output is the drain, the shared middle diffusion of the two fingers, to keep the idle load small.
-XS1 INP GS LP VSS sg13_lv_nmos w=3u l=0.26u ng=2 $ 2 fF of idle load each, 0.9 to 3.6 kohm on, under the IF stage's own noise over the window
-XS2 INN GS LN VSS sg13_lv_nmos w=3u l=0.26u ng=2
-XS3 INP GX LN VSS sg13_lv_nmos w=3u l=0.26u ng=2
-XS4 INN GX LP VSS sg13_lv_nmos w=3u l=0.26u ng=2
+* Each strobe kicks charge back through these switches, and their resistance mismatch turns it into an offset that
+* differs between the two swap states, which the chopping leaves. The 0.5 um channel has a lower threshold than
+* 0.26 um, so it keeps the resistance at ss_cold and halves that residual.
+XS1 INP GS LP VSS sg13_lv_nmos w=3u l=0.5u ng=2 $ 2 fF of idle load each, 0.7 to 3 kohm on
+XS2 INN GS LN VSS sg13_lv_nmos w=3u l=0.5u ng=2
+XS3 INP GX LN VSS sg13_lv_nmos w=3u l=0.5u ng=2
+XS4 INN GX LP VSS sg13_lv_nmos w=3u l=0.5u ng=2
 XCL1 LP ENB VSS VSS sg13_lv_nmos w=2u l=0.13u $ holds the input pair off while idle, and shunts what the open switches pass
 XCL2 LN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * INTEGRATOR
-* Double-tail first stage. The pair discharges D1 and D2 from VDD until XLI1 or XLI2 lets its output go.
-XM1 D1 LP TAIL VSS sg13_lv_nmos w=8u l=1u ng=2 $ NMOS for the 0.38 to 0.50 V common mode, 8 um2 for a 2 mV offset sigma
-XM2 D2 LN TAIL VSS sg13_lv_nmos w=8u l=1u ng=2
-XMT TAIL CKI TR VSS sg13_lv_nmos w=0.5u l=0.13u
-XRT TR VSS VSS rppd w=0.5u l=46u b=0 $ 24 kohm, about 4 uA a side over the corners since the tail sits near 0.2 V
+* Double-tail first stage. The pair discharges D1 and D2 from VDD until the latch decides, and then XMU opens the
+* tail, so the D nodes stop near the trip level and hold their difference.
+XM1 D1 LP TAIL VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ NMOS for the 0.38 to 0.50 V common mode, deep in weak inversion for gm/I; the chopping cancels its 4 mV offset sigma
+XM2 D2 LN TAIL VSS sg13_lv_nmos w=8u l=0.25u ng=2
+XMT TAIL CKI TM VSS sg13_lv_nmos w=0.5u l=0.13u
+XMU TM UND TR VSS sg13_lv_nmos w=0.5u l=0.13u
+XRT TR VSS VSS rppd w=0.5u l=28u b=0 $ 15 kohm, so that ss_cold decides within 12 ns
 XPC1 D1 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPC2 D2 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCD1 D1 VSS cap_cmim w=2u l=2u $ 6 fF beside about 24 fF of devices, an integration window of 4.5 to 8.5 ns
-XCD2 D2 VSS cap_cmim w=2u l=2u
+XCD1 D1 VSS cap_cmim w=5u l=5u $ 37 fF, for the decision noise at ff_hot_lowv, which decides earliest
+XCD2 D2 VSS cap_cmim w=5u l=5u
 
 * LATCH
-XLT T2 CKB TL VDD sg13_lv_pmos w=0.3u l=0.13u
-XLL TL VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ limits the current that XLI1 and XLI2 carry while they hold the outputs low
-XLP1 OUTP OUTN T2 VDD sg13_lv_pmos w=0.5u l=0.13u
-XLP2 OUTN OUTP T2 VDD sg13_lv_pmos w=0.5u l=0.13u
+* PMOS inputs from the D nodes, so the latch draws no current while they fall, and the first to pass a threshold
+* below VDD wins. A NOR latch on the D nodes drew 3 uA of crossover current at ff_cold while they fell. The feedback
+* device sits on the VDD side, so XP and XN return to VDD in every reset whatever the last decision was.
+XRS1 OUTP CKB VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weak, since the pull-ups still conduct until the D nodes have recharged
+XLP1 XP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XLU1 OUTP D1 XP VDD sg13_lv_pmos w=1u l=0.13u $ short channel for the highest threshold, so the D nodes integrate longest
 XLN1 OUTP OUTN VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XRS2 OUTN CKB VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XLP2 XN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XLU2 OUTN D2 XN VDD sg13_lv_pmos w=1u l=0.13u
 XLN2 OUTN OUTP VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XLI1 OUTP D1 VSS VSS sg13_lv_nmos w=0.4u l=0.3u $ its threshold sets the trip level of D1, so it is sized for matching
-XLI2 OUTN D2 VSS VSS sg13_lv_nmos w=0.4u l=0.3u
+
+* TAIL CUT
+* UND is precharged in reset and pulled low by the first latch output to rise.
+XUP UND CKI VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, it drives one gate
+XUN1 UND OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XUN2 UND OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SR LATCH
-* The latch outputs are buffered before the set-reset latch. Driven directly, the held state changed the gate load on
-* OUTP and OUTN, and the next decision leaned towards the last one. Both buffers sit high in reset, so the decision
-* holds through the reset phase.
-XBP1 OPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBP2 OPB OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XBN1 ONB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBN2 ONB OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSR1 Q OPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSR2 Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSR3 Q OPB QM VSS sg13_lv_nmos w=0.6u l=0.13u
-XSR4 QM QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XSR5 QB ONB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSR6 QB Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSR7 QB ONB QBM VSS sg13_lv_nmos w=0.6u l=0.13u
-XSR8 QBM Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* Two inverters stand between each latch output and the set-reset latch. With one, the held state changed the
+* load and the leakage at the buffer outputs, which reached OUTP and OUTN while both were still rising together,
+* and the decision leaned on the last one. Both set-reset inputs sit low in reset, so the decision holds through the
+* reset phase.
+XBP1 OPB OUTP VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum here and below, for the supply power at 32 MHz
+XBP2 OPB OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBP3 OPH OPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XBP4 OPH OPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBN1 ONB OUTN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XBN2 ONB OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBN3 ONH ONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XBN4 ONH ONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSR1 QB OPH VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSR2 QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSR3 QBM Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSR4 QB OPH QBM VDD sg13_lv_pmos w=0.3u l=0.13u
+XSR5 Q ONH VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSR6 Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSR7 QM QB QE VDD sg13_lv_pmos w=0.3u l=0.13u
+XSR8 Q ONH QM VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* IDLE STATE
+* EN low clears the set-reset latch, so OUT is 0 while idle and an operating point finds no metastable latch.
+XSR9 QE ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSR10 Q ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * OUTPUT
 XOB1 OUT QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -89,7 +89,11 @@ We made three changes.
 On ten samples at each of the six corners the range is at least 17.3 mV (ss_cold), the largest step 0.428 mV
 (ff, 85 C, 1.32 V) and the smallest step 0.195 mV (ss_cold). The CI run on the extracted core, whose netlist draws other samples,
 gives 16.8 mV (ss_cold), 0.424 mV (ff, 85 C, 1.32 V) and 0.233 mV (ss_cold). The replica and the larger mirrors add 0.11 mW, so supply
-power at tt is 2.63 mW. The unit gate line carries about 19 pF, and start-up is still set by VBS (1.37 us at ss_cold).
+power at tt is 2.63 mW. The unit gate line UG carries about 19 pF. The start-up bench did not measure it when this note
+was first written. It now does, and UG enters its 1 % band at 0.78 us at tt and 0.76 us at ss_cold, so start-up is still
+set by VBS (1.04 and 1.39 us). To 0.1 mV, which the calibration needs, UG takes 1.42 us at tt, 1.39 us at ss_cold and
+1.86 us at ss_hot, the latest of the eight corners (``signoff sim signoff/sirmix.toml startup``, all corners, extracted
+core).
 
 9. IF replica of the LO bias left without its current
 -----------------------------------------------------
@@ -133,3 +137,165 @@ as VOS + (code - 64)·LSB. With a nonzero offset the model's trim code then land
 trimmed figure came out the same. The testbench's hand-worked cases had been written to the same wrong sign, so they
 passed. We changed the law and the hand-worked codes (61 for LSB = +0.3 mV and VOS = 1 mV, 67 for LSB = -0.3 mV)
 before the model bench ran on the circuit.
+
+12. Untrimmed feedthrough wider on the extracted core
+-----------------------------------------------------
+
+With ten mismatch samples at tt the untrimmed feedthrough (code 64) came out 1.75 times wider in RMS leak on the
+extracted core than on the schematic, with worst samples of -18.3 and -25.0 dBc. The leak follows the input-referred
+offset at IF_OUT, so we measured that offset from operating points with the LO off (``make offset-spread``, and the
+same bench by hand on 200 samples of each view). The extracted netlist gives the core other draws than the schematic,
+because every finger is a device of its own.
+
+The kit scales delvto (3.9 mV um) and factuo (0.5 % um) with the total area of an instance, so eight 5/0.26 um fingers
+match one 40/0.26 um device with ng=8. The width and length draws (4 nm and 2 nm) are absolute and are made once for
+each instance. The schematic pair takes one length draw for all eight fingers, while the extracted pair averages eight.
+This is the only term that differs between the views, and it makes the schematic the wider one.
+
+=========================  ===================  =====================  =====================
+IF device, one sigma       Schematic (ng=8)     Extracted, a finger    Extracted, 8 fingers
+=========================  ===================  =====================  =====================
+delvto                     1.21 mV              3.42 mV                1.21 mV
+factuo                     0.155 %              0.44 %                 0.155 %
+w (dw_mm)                  0.010 %              0.080 %                0.028 %
+l (dl_mm)                  0.77 %               0.77 %                 0.27 %
+=========================  ===================  =====================  =====================
+
+Referred to the input, one device gives -1.087 mV per mV of VT, 0.926 mV per % of factuo, 1.183 mV per % of W and
+0.533 mV per % of L, and the IF loads give 1.02 mV per % of R1, with a pair of 2/11.4 um rppd matched to 0.50 %. The
+pair's offset is then made up as follows. The measured terms come from the drawn parameters of every IF finger, read
+back from the simulator in each sample and weighted by the sensitivities, and their sum follows the simulated offset
+with a correlation of 0.96 to 0.97.
+
+=========================  ==========  ==========  ======================================
+Term (mV at the input)     Schematic   Extracted   Measured, 200 samples (sch / ext)
+=========================  ==========  ==========  ======================================
+delvto                     1.86        1.86        1.77 / 1.85
+factuo                     0.20        0.20        0.22 / 0.20
+w                          0.02        0.05        0.02 / 0.04
+l                          0.58        0.21        0.54 / 0.22
+IF load resistors          0.51        0.51        0.52 / 0.55 (residual)
+Total                      2.02        1.95        2.007 / 1.914
+=========================  ==========  ==========  ======================================
+
+=============  ===============  ===============  =====================  =========
+Samples        Schematic sigma  Extracted sigma  Ratio (95 % interval)  F-test p
+=============  ===============  ===============  =====================  =========
+1 to 10        1.25 (rms)       2.27 (rms)       1.51 (0.75 to 3.04)    0.23
+1 to 30        1.767            2.184            1.24 (0.85 to 1.79)    0.26
+1 to 200       2.007            1.914            0.95 (0.83 to 1.10)    0.51
+=============  ===============  ===============  =====================  =========
+
+The difference is chance. In the schematic's first ten seeds the pair's VT term came out small (1.27 mV rms against
+1.86 mV), and extracted sample 1 drew a 2.8 sigma pair (-5.51 mV), which is the -18.3 dBc sample. Of the 20 blocks of
+ten among the 200 samples, 3 give an RMS ratio of 1.75 or more. Nothing in the circuit or the layout needs to change.
+
+With mismatch kept in one group at a time (mm_ok=0 on every other device, 30 samples of each view), the IF pair gives
+1.77 mV rms on the schematic and 1.35 mV on the extracted core, the IF load resistors 0.58 mV on both, the DAC units
+0.018 mV, and the feedback resistors, the replica and unit bias, the comparator and every other device under 1 uV. The
+replica and unit bias scale the 64 units on each side together, so at code 64 they move only the LSB. Note that mm_ok=0
+also skips that device's draw, so the devices left with mismatch take other numbers than in the full run, and the
+group runs do not add up to it.
+
+The -20 dBc stretch row corresponds to about 4.5 mV at the input. Of 200 samples, 2 extracted and 6 schematic ones
+exceed it, and the worst of ten exceeds it in 2 and 5 of the 20 blocks, so whether the row passes on ten seeds depends
+on the seeds.
+
+13. Calibration transient three times too slow
+----------------------------------------------
+
+The first whole-circuit calibration took 110 CPU-s at tt, against a budget of about 30 s a run. The run made 16,700
+time points, 5 ms each. Three things added up.
+
+- ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which halves the steps
+  everywhere. ``set xtrtol=7`` keeps the value of every other bench.
+- The logic's input pins went through the kit's buffers, and each clock edge then cost about 35 time points. The inputs
+  are now a 5 fF gate load each, and only the outputs keep their buffers, which hold every pin inside the ramping supply.
+- The decision noise was a white source held for 1 ns, with a breakpoint every nanosecond. It is now one draw a clock,
+  held from 2 ns after each rising edge, so each strobe sees one independent sample.
+
+The run now takes about 30 CPU-s at tt (9,100 points), with a 5 ns maximum step.
+
+14. The co-simulation runs once in a process
+--------------------------------------------
+
+The first calibration bench found its reference code from operating points after the transient, as the feedthrough
+bench does. Icarus then refused to start again ("This VVP simulation has already run and can not be reused"), and the
+d_cosim instance reported mismatched port counts and drove 0 on every output. An operating point before the transient
+used up the simulation the same way. The reference code is now taken in the same transient, after CAL_DONE, with
+CAL_SEL low and the TRIM pins at codes 32 and 96. The calibrated feedthrough bench runs the calibration and the 5 ps
+mixing transient as two ngspice runs of one mismatch sample, and fails unless the IF offsets at codes 32 and 96 of the
+two runs agree within 0.1 LSB.
+
+The first reference windows were 100 ns long and read 0.14 LSB away from the operating points at tt. A step of 33
+codes kicks the DAC's unit gate line, which then settles with a time constant near 120 ns. The windows are now 600 ns,
+averaged over their last 100 ns, and the two runs agree within 0.003 LSB at tt.
+
+15. Calibration logic, first cuts
+---------------------------------
+
+- The phase bit first also told the two searches apart. Patched to stay clear, the controller repeated search A for
+  ever and never raised CAL_DONE, so the planted fault would have been caught as a hang rather than as the offset it
+  leaves. A separate bit now sequences the searches, and the phase bit only sets SWAP and inverts the decisions.
+- A mutant that took CAL_OOR from search B alone passed the first testbench, since no case sent only one search to a
+  rail. Offset cases with the crossing at codes 4.3 and 122.6 were added, and a case flagged out of range must show
+  CAL_OOR and exactly the rounded mean of the two search ends.
+- The first floorplan asked for a 100 um core and got 99.84 by 94.5 um, because the rows snap to the 0.48 by 3.78 um
+  site grid. The core is now asked 102 by 106 um in a 142 by 145 um die.
+- Dropping the +1 of the rounding passes the testbench. The one-LSB criterion cannot tell a rounded mean from a
+  floored one, and by analysis the floored mean also stays within one LSB. We keep the rounding.
+
+16. Comparator decisions that the two searches did not cancel
+-------------------------------------------------------------
+
+The first comparator was a double-tail latch whose second stage, an NMOS pair on the first-stage nodes D1 and D2,
+was slowed by a current limiter to keep its power under 5 uW. Its own bench met every row at nominal, and the whole
+circuit then missed cal_code (``signoff sim signoff/sirmix.toml calibration``, two samples at tt and ss_cold).
+
+- At tt sample 1 the code landed 2 LSB low. Decisions at +-1.4 to 1.9 mV at IF_OUT went the wrong way in both
+  searches, each right after an opposite decision. The set-reset latch sat on the latch outputs, and its held state
+  changed their load. A latch offset would have changed sign between the searches and cancelled. This memory followed
+  the latch's own last decision, which the swap mirrors as well, so it stayed in the mean.
+- At ss_cold sample 2 the code landed 7 LSB off (59 against 66). In search A the comparator needed LP - LN above
+  +12.5 mV to decide high, and in search B its trip sat near 0. D1 - D2 peaked at -109 mV 4 ns into the evaluation and
+  collapsed as both D nodes bottomed out, before the slowed second stage had regenerated. The decision was left to the
+  second stage's own offset and to what differs between the two switch configurations.
+
+The comparator was rebuilt. The second stage now takes the D nodes on PMOS gates, so it draws no current while they
+fall and needs no limiter. The first latch output to rise opens a second tail switch, so the D nodes stop near the trip
+level and keep their difference. The input pair is 8/0.25 um (ng=2) in weak inversion with 37 fF on each D node and a
+15 kohm tail, for the noise. The input switches are 3/0.5 um, whose mismatched resistance carries less of each
+strobe's kickback, and each latch output reaches the set-reset latch through two inverters. On ten samples at the five
+calibration corners (``signoff sim signoff/sirmix.toml comparator``) the trip point lies within +-5.95 mV, the chopped
+residual within 0.024 mV and the hysteresis within 0.027 mV, at most 11.2 ns of resolution (ss_cold) and 3.75 uW
+(ff_cold).
+
+Other failures on the way to it:
+
+- A PMOS second stage with an early stop never decided at ss_cold and integrated too little at ff_hot_lowv, because
+  it tripped on the PMOS threshold, about 0.53 V cold and 0.3 V hot.
+- The first double-tail drew 5.3 uW at tt and 7.1 uW at ff_cold, from second-stage current while the NMOS pair held
+  its outputs low. The limiter that cured it caused the collapse above.
+- A NOR latch on the D nodes drew 9.15 uW at ff_cold from crossover current, and the PMOS latch first fought its
+  reset devices for 1.23 uA. The reset devices are now 0.15/0.3 um.
+- With the faster latch the integration window shrank, and the decision noise after averaging reached 0.221 mV at
+  ss_hot against 0.19 mV. The larger D capacitors, the weak-inversion pair and the 15 kohm tail brought it to 0.141 mV
+  there and 0.181 mV at ff_hot_lowv, the worst corner.
+- The idle feedthrough to the latch inputs was -37.9 dB at ss_hot with 1 um clamps, and -43.8 dB with 2 um clamps.
+- EN low now clears the set-reset latch, so an operating point finds it in one state. With the first comparator's
+  latch left free, the start-up bench's kick run began 21.7 uA (1 %) away from the settled supply current at tt and at
+  four more of the eight corners. A latch found halfway between its states by the operating point draws about that
+  much; its nodes were not saved in that run.
+
+17. A 5 ns time step crossed the latch
+--------------------------------------
+
+With the rebuilt comparator and a 5 ns maximum step, 47 of 50 calibration samples landed within 1 LSB, two landed
+2 LSB off (ss_cold and ff_hot_lowv, sample 6), and one stopped on "timestep too small" (ss_hot sample 8). In ss_cold
+sample 6 a decision came out high with LP - LN at -4.30 mV and D1 - D2 at +36 to +44 mV, because the solver took one
+2.25 ns step while OUTP and OUTN sat at 0.53 and 0.49 V in the middle of regenerating. Halving 5 ns once would not
+have shown it, since 2.5 ns crosses the latch as well.
+
+At 500 ps the three samples land on their reference codes, and at 100 ps ss_cold sample 6 gives the same code and
+the same residual as at 500 ps. At 1 ns ss_hot sample 8 came out one code lower than at 500 ps. The calibration
+transient now runs at 500 ps, about 45 CPU-s a run, and ``make calibration-step`` checks it against 250 ps.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by hand calculation. Every finding is listed with the run that now covers it.
 R14 and R15 came from a later reading of the plan. R16 to R19 came from a review of the first circuit, in which the trim
 bench was run again with ten mismatch samples, and R20 to R24 from a reading of the revised plan with the first
-circuit's netlists.
+circuit's netlists. R25 to R29 came from a reading of the start-up calibration's plan with the built circuit and its
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,46 @@ circuit's netlists.
        the DAC's bit 6 from the opposite phase and draw the tank capacitors three times too large, which also moves the
        model's tank response.
      - faults lgn_beside_qp (coupling_imbalance), dac_bit6_phase (trim_monotonic), tank_cap_3x (gain)
+   * - R25
+     - One transient has one maximum step, and mixing needs 5 ps. A calibration of 1 us after 1.4 us of start-up at 5 ps
+       is about 480,000 steps, so 40 such runs would add 33 to 68 minutes on 8 cores and pass the time limit on 2 cores.
+     - high
+     - Two benches. The calibration runs from power-up with the LO off at a 5 ns maximum step, which halving leaves
+       @@. The feedthrough at the found code is a second ngspice run of the same sample at 5 ps, on two samples at each
+       of the four corners in CI and ten by ``make calibrated-ft-record``. The two add @@ CPU-s to CI.
+     - CI time on 8 and on 2 cores (README), ``make calibration-step``, ``make calibrated-ft-record``
+   * - R26
+     - With the TRIM mux inside the logic, unknown CAL_SEL and TRIM make all seven DAC bits and CAL_CODE unknown in the
+       reset test whatever the reset does, and forcing a code in reset breaks the pin-word mode for a user who holds
+       the logic in reset.
+     - high
+     - Seven transmission-gate muxes in front of the DAC's bit inverters, selected by the CAL_SEL pin. The logic drives
+       only its code register (64 after reset), CMP_EN, CMP_CK, SWAP and its flags. With CAL_SEL low the trim bench gives
+       the first release's figures (20.297 mV of range and 0.3224 mV steps at tt).
+     - logic_reset (0 unknown outputs), every bench of the first release with CAL_SEL tied low
+   * - R27
+     - UG carries about 19 pF and was not in the start-up figure. 0.5 us after the ramp it sits 19 mV low at tt, so a
+       search started then lands several codes off.
+     - medium
+     - UG joins the start-up figure (1 % band), and a row of our own holds it within 0.1 mV of its final value by the
+       end of the 2 us hold-off (1.42 us at tt, 1.86 us at ss_hot). The logic ignores CAL_START for 64 clocks after the
+       reset release, and the calibration bench starts from a supply ramp with CAL_START already high.
+     - startup, startup_unit_gate, cal_code
+   * - R28
+     - On the transistors IF_OUTP - IF_OUTN falls as the code rises. A logic testbench built on a rising law passes an
+       RTL that runs both searches to 127, and the planned fault (search B left uninverted) sends B to a rail and does
+       not show the offset staying in the code.
+     - medium
+     - The logic bench takes the step per code and its sign from a whole-circuit operating point at codes 32 and 96
+       (-1.119 mV a code at tt) and fails on a sign that disagrees. The planted fault leaves the phase bit clear, so B
+       repeats A and the mean keeps the comparator offset, which only the cases with an offset catch.
+     - logic_bench, fault cal_sar_phase_never_set, cal_code
+   * - R29
+     - The IF stage alone gives about 0.37 mV rms at its output over the comparator's noise bandwidth, half the least
+       LSB at IF_OUT, so a sample near a half code lands two codes off in about 2 % of runs. A noise source at the
+       comparator input would be an ideal source between two of the IP's blocks.
+     - medium
+     - @@. The calibration benches add one seeded Gaussian draw for each decision at the IF pins, in series with the
+       100 ohm source (70 uV, from the estimate), and ff_hot_lowv (IF common mode 0.38 V) joins the calibration corners.
+     - cmp_noise (.noise estimate) at five corners, cal_code at five corners on ten samples
+

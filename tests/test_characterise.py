@@ -417,3 +417,88 @@ def test_offset_spread_refuses_a_sample_without_mismatch(tmp_path, capsys):
     make_spread(tmp_path, [2, -2, 1], [1, -1, 0.5])
     make_run(tmp_path / "extracted/spec/offset/tt_sample_2", "offset_valid.log", sample=0)
     refused(["offset-spread", tmp_path, "--samples", "3"], capsys, "mismatch models missing")
+
+
+# CALIBRATION RECORDS
+def make_command_run(folder, figures, sample=0, deck=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    library = LIBRARY + "_mismatch" * bool(sample)
+    (folder / "header.spice").write_text(f"* tt\n{library}\n.option seed={sample or 1} reltol=1e-4\n.temp 27\n")
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    if deck is not None:
+        (folder / "calibration.sp").write_text(deck)
+    return folder
+
+
+def calibration_figures(code, residual, reference=64):
+    return {"code_found": code, "code_reference": reference, "residual_lsb": residual, "done_us": 2.954}
+
+
+def make_step_runs(out, runs):
+    for step, (code, residual) in runs.items():
+        make_command_run(out / f"step_{step}/spec/calibration/tt_max_step_ps_{step}.0", calibration_figures(code, residual),
+                         deck=f"Title\n.param max_step_ps={step}\n")
+
+
+def test_calibration_step_met(tmp_path, capsys):
+    make_step_runs(tmp_path, {500: (64, 0.12), 250: (64, 0.15)})
+    assert characterise.main(["calibration-step", str(tmp_path), "--steps", "500,250"]) == 0
+    report = (tmp_path / "calibration_step.txt").read_text()
+    assert "residual moved 0.0300 LSB" in report and report.endswith("met\n")
+
+
+@pytest.mark.parametrize("runs", [{500: (64, 0.12), 250: (64, 0.20)}, {500: (64, 0.20), 250: (64, 0.12)}])
+def test_calibration_step_missed_by_the_residual_in_either_order(tmp_path, capsys, runs):
+    make_step_runs(tmp_path, runs)
+    assert characterise.main(["calibration-step", str(tmp_path), "--steps", "500,250"]) == 0
+    report = (tmp_path / "calibration_step.txt").read_text()
+    assert "residual moved 0.0800 LSB" in report and report.endswith("missed\n")
+
+
+def test_calibration_step_missed_by_the_code(tmp_path, capsys):
+    make_step_runs(tmp_path, {500: (63, 0.12), 250: (64, 0.12)})
+    characterise.main(["calibration-step", str(tmp_path), "--steps", "500,250"])
+    assert "code changed" in (tmp_path / "calibration_step.txt").read_text()
+
+
+def test_calibration_step_refuses_a_step_that_is_not_half(tmp_path, capsys):
+    make_step_runs(tmp_path, {500: (64, 0.1), 200: (64, 0.1)})
+    refused(["calibration-step", tmp_path, "--steps", "500,200"], capsys, "its half")
+
+
+def test_calibration_step_refuses_a_deck_with_another_step(tmp_path, capsys):
+    make_step_runs(tmp_path, {500: (64, 0.1), 250: (64, 0.1)})
+    (tmp_path / "step_250/spec/calibration/tt_max_step_ps_250.0/calibration.sp").write_text("Title\n.param max_step_ps=500\n")
+    refused(["calibration-step", tmp_path, "--steps", "500,250"], capsys, "does not set max_step_ps=250")
+
+
+def test_calibration_step_refuses_a_missing_figure(tmp_path, capsys):
+    make_step_runs(tmp_path, {500: (64, 0.1), 250: (64, 0.1)})
+    (tmp_path / "step_500/spec/calibration/tt_max_step_ps_500.0/command.log").write_text("code_found = 64\n")
+    refused(["calibration-step", tmp_path, "--steps", "500,250"], capsys, "no figure code_reference")
+
+
+def make_calibrated_ft(out, corner, rows):
+    for sample, (code, reference, ft) in enumerate(rows, 1):
+        make_command_run(out / f"run/spec/calibrated_ft/{corner}_sample_{sample}",
+                         {"code_found": code, "code_reference": reference, "ft_dbc": ft}, sample=sample)
+
+
+def test_calibrated_ft_table_takes_the_worst_sample(tmp_path, capsys):
+    make_calibrated_ft(tmp_path, "tt", [(66, 66, -45.2), (80, 81, -38.9), (60, 60, -41.0)])
+    assert characterise.main(["calibrated-ft", str(tmp_path), "--corners", "tt", "--samples", "3"]) == 0
+    assert "tt: worst -38.90 dBc at sample 2, code errors at most 1 LSB" in capsys.readouterr().out
+    rows = read_csv(tmp_path / "calibrated_ft.csv")
+    assert rows[0] == ["corner", "sample", "code", "reference_code", "ft_dbc"] and len(rows) == 4
+
+
+def test_calibrated_ft_refuses_a_sample_without_mismatch(tmp_path, capsys):
+    make_calibrated_ft(tmp_path, "tt", [(66, 66, -45.2), (80, 81, -38.9)])
+    make_command_run(tmp_path / "run/spec/calibrated_ft/tt_sample_2",
+                     {"code_found": 80, "code_reference": 81, "ft_dbc": -38.9}, sample=0)
+    refused(["calibrated-ft", tmp_path, "--corners", "tt", "--samples", "2"], capsys, "is not mismatch sample 2")
+
+
+def test_calibrated_ft_refuses_a_missing_sample(tmp_path, capsys):
+    make_calibrated_ft(tmp_path, "tt", [(66, 66, -45.2)])
+    refused(["calibrated-ft", tmp_path, "--corners", "tt", "--samples", "2"], capsys, "tt_sample_2")

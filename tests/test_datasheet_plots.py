@@ -35,3 +35,18 @@ def test_garbled_number_fails():
     rows = datasheet_plots.table(CASES / "garbled.csv", ("code", "ft_dbc"))
     with pytest.raises(datasheet_plots.InputError, match="not a number"):
         datasheet_plots.number(rows[0], "ft_dbc", "garbled.csv")
+
+
+def test_calibration_plot_is_written(tmp_path):
+    datasheet_plots.calibration_plot(CASES / "calibration.txt", tmp_path)
+    assert (tmp_path / "calibration_tt.png").stat().st_size > 0
+
+
+def test_calibration_plot_needs_the_code(tmp_path):
+    with pytest.raises(datasheet_plots.InputError, match="no column code_trace"):
+        datasheet_plots.calibration_plot(CASES / "calibration_no_code.txt", tmp_path)
+
+
+def test_calibration_plot_needs_its_record(tmp_path):
+    with pytest.raises(datasheet_plots.InputError):
+        datasheet_plots.calibration_plot(CASES / "absent.txt", tmp_path)

@@ -605,12 +605,12 @@ def calibration_figures(source):
 
 
 def check_header(folder, sample):
-    """The mismatch models and seed of a command bench's run, whose header stands in for a deck."""
+    """The models and seed of a command bench's run, whose header stands in for a deck."""
     header = read_text(Path(folder) / "header.spice")
     models = re.findall(r"(?m)^\.lib \S*cornerMOSlv\.lib (\S+)\s*$", header)
     seeds = re.findall(r"(?m)^\.option seed=(\d+)\b", header)
-    if len(models) != 1 or not models[0].endswith("_mismatch") or seeds != [str(sample)]:
-        raise InputError(f"{folder}: header.spice is not mismatch sample {sample}")
+    if len(models) != 1 or models[0].endswith("_mismatch") != bool(sample) or (sample and seeds != [str(sample)]):
+        raise InputError(f"{folder}: header.spice is not {f'mismatch sample {sample}' if sample else 'free of mismatch'}")
 
 
 def calibration_step(out, steps):
@@ -619,13 +619,15 @@ def calibration_step(out, steps):
         raise InputError("--steps takes a maximum step and its half, in ps")
     runs = []
     for step in steps:
-        folder = out / f"step_{step:g}" / "spec/calibration/tt"
-        check_run(folder, "tt")
-        found = calibration_figures(folder / "run.log")
-        deck = read_text(folder / "run.sp")
+        found = sorted((out / f"step_{step:g}" / "spec/calibration").glob("tt*"))
+        if len(found) != 1:
+            raise InputError(f"{out / f'step_{step:g}'}: no single calibration run at tt")
+        folder = found[0]
+        check_header(folder, 0)
+        deck = read_text(folder / "calibration.sp")
         if not re.search(rf"(?m)^\.param max_step_ps={step:g}\s*$", deck):
-            raise InputError(f"{folder}: run.sp does not set max_step_ps={step:g}")
-        runs.append(found)
+            raise InputError(f"{folder}: calibration.sp does not set max_step_ps={step:g}")
+        runs.append(calibration_figures(folder / "command.log"))
     moved = abs(runs[0]["residual_lsb"] - runs[1]["residual_lsb"])
     same = runs[0]["code_found"] == runs[1]["code_found"]
     report = [f"{step:g} ps: code {found['code_found']:g}, reference {found['code_reference']:g}, "

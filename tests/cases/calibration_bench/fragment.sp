@@ -1,0 +1,1 @@
+RFRAGMENT a 0 1k
