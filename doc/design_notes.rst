@@ -299,3 +299,22 @@ have shown it, since 2.5 ns crosses the latch as well.
 At 500 ps the three samples land on their reference codes, and at 100 ps ss_cold sample 6 gives the same code and
 the same residual as at 500 ps. At 1 ns ss_hot sample 8 came out one code lower than at 500 ps. The calibration
 transient now runs at 500 ps, about 45 CPU-s a run, and ``make calibration-step`` checks it against 250 ps.
+
+18. The model bench stopped on a singular matrix at the fast corners
+---------------------------------------------------------------------
+
+The first whole CI run with the comparator (commit 2bfd099) failed the rows ``iip3`` and ``model_agreement``: the
+model bench's trim operating points stopped at ff_cold, ff_hot_highv, ff_hot_lowv and ff_wcs on "Warning: singular
+matrix", which its log check refused. ngspice printed the warning on the first Newton try of an operating point, went
+on to dynamic gmin stepping and completed it. The node it named lies in the extracted core, but the warning came with
+the comparator: the same ff_cold deck without the comparator instance gave no warning and the same IF offsets to five
+digits (38.8722 mV at code 32 in both). With EN low the comparator keeps nodes between two off transistors, such as
+the middle of the clock gate and of the set-reset latch's feedback stack, and 1 Tohm from single ones of these nodes
+to VSS moved the warning about rather than removing it, so it is the first step's conditioning, not one floating net. An idle comparator alone needs gmin stepping at all
+eight corners (about 190 Newton iterations against 60 without it). A minimum NMOS holding the tail at VSS while idle
+let it converge directly at five corners but not at ss_cold, ss_hot and ss_bcs, and in the whole-circuit trim bench at
+tt every one of its 131 operating points still went to gmin stepping, so it was not kept.
+
+The model bench now uses the calibration bench's rule: a singular matrix is let through where gmin stepping completes
+it within the next lines, and any other error line, a failed gmin stepping and a missing value still stop the bench
+(``tools/model_blocks.py``, with a case of each in ``tests/cases/model_blocks``).

@@ -206,7 +206,12 @@ def test_clean_log_gives_values():
                      "rout": pytest.approx(1471.680967)}
 
 
-@pytest.mark.parametrize("name", ["timestep.log", "error.log", "absent.log"])
+def test_singular_matrix_that_gmin_stepping_completes_is_let_through():
+    text = model_blocks.check_log(CASES / "singular_recovered.log")
+    assert model_blocks.printed_values(text, ("out_64",)) == {"out_64": pytest.approx(3.0144284929e-07)}
+
+
+@pytest.mark.parametrize("name", ["timestep.log", "error.log", "absent.log", "singular_failed.log"])
 def test_failed_simulation_fails(name):
     with pytest.raises(model_blocks.InputError):
         model_blocks.check_log(CASES / name)

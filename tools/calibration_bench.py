@@ -20,8 +20,6 @@ CODE_DECK = BENCH / "calibrated_ft.sp"
 TRANSIENT_FIGURES = ("code_found", "done_us", "oor", "residual_mv")
 CODE_FIGURES = ("offset_32_mv", "offset_96_mv", "offset_calibrated_mv", "code_reference", "lsb_out_mv")
 CODES = range(128)
-SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
-RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
 
 # The two runs must hold one mismatch sample. Another sample moves the IF offset by millivolts, many LSB, while the
 # same one differs only by what the transient leaves after its last code step, well under a tenth of an LSB.
@@ -93,17 +91,9 @@ def simulate(folder, name, text):
 
 
 def checked_log(path):
-    """The log's text, refused on any error line. A singular matrix at the first try of an operating point is let
-    through where gmin stepping then completes it, as it does on a floating net of the extracted core."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}") from None
-    lines = text.splitlines()
-    for number, line in enumerate(lines):
-        recovered = SINGULAR.search(line) and any(RECOVERED.search(after) for after in lines[number + 1:number + 5])
-        if not recovered and any(pattern.search(line) for pattern in model_blocks.ERROR_PATTERNS):
-            raise InputError(f"{path}:{number + 1}: {line.strip()}")
+    """The log's text through the model bench's check, and refused where an operating point converged only through
+    the transient fallback."""
+    text = model_blocks.check_log(path)
     if "Transient op finished" in text:
         raise InputError(f"{path}: an operating point converged only through the transient fallback")
     return text

@@ -60,6 +60,8 @@ ERROR_PATTERNS = (re.compile(r"^\s*error", re.IGNORECASE),
                   re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
                   re.compile(r"singular matrix", re.IGNORECASE),
                   re.compile(r"no such vector", re.IGNORECASE))
+SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -194,13 +196,19 @@ def header_vdd(path):
 # SIMULATION RESULTS
 
 def check_log(path):
+    """The log's text, refused on any error line. A singular matrix at the first try of an operating point is let
+    through where gmin stepping completes it within the next lines: the idle comparator's stacked devices leave nodes
+    between two off transistors, such as the middle of its clock gate, that the first Newton step finds singular at
+    some corners (design note 18)."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
-            raise InputError(f"{path}:{number}: {line.strip()}")
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        recovered = SINGULAR.search(line) and any(RECOVERED.search(after) for after in lines[number + 1:number + 5])
+        if not recovered and any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise InputError(f"{path}:{number + 1}: {line.strip()}")
     return text
 
 
