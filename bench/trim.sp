@@ -2,7 +2,6 @@ Sirmix trim bench: input-referred IF offset over the 128 trim codes, range, step
 .include ../circuit/sirmix.sp
 
 .param vdd=1.2
-.param code=64
 
 * DEVICE
 XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
@@ -25,7 +24,24 @@ IREF 0 iref 20u
 RREF iref 0 5meg
 
 * TRIM WORD
-.include trim_word.sp
+* The code is a swept source, so that each code's operating point starts from the last one's. Separate operating
+* points took 3.5 times as long, since every one of them went to gmin stepping with the idle comparator in place
+* (design note 19). The 1e-6 keeps floor() off a code that the sweep lands a rounding error below.
+VCODE code 0 dc 64
+BT6 tb6 0 V = {vdd} * (floor(v(code)/64 + 1e-6) - 2*floor(v(code)/128 + 1e-6))
+BT5 tb5 0 V = {vdd} * (floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
+BT4 tb4 0 V = {vdd} * (floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
+BT3 tb3 0 V = {vdd} * (floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
+BT2 tb2 0 V = {vdd} * (floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
+BT1 tb1 0 V = {vdd} * (floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
+BT0 tb0 0 V = {vdd} * (floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
+RT6 tb6 tr6 1k
+RT5 tb5 tr5 1k
+RT4 tb4 tr4 1k
+RT3 tb3 tr3 1k
+RT2 tb2 tr2 1k
+RT1 tb1 tr1 1k
+RT0 tb0 tr0 1k
 
 * DRIVER LOAD
 CLP rfp 0 150f
@@ -35,14 +51,7 @@ CLN rfn 0 150f
 save v(vdd) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
 
 * DC GAIN AT CODE 64
-* Each operating point makes a new plot, so results are copied into the const plot, which every plot can read.
-op
-let supply = v(vdd)
-set last = $curplot
-setplot const
-let supply = {$last}.supply
-destroy $last
-
+* Each analysis makes a new plot, so results are copied into the const plot, which every plot can read.
 alter vif dc = 1m
 op
 let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
@@ -67,19 +76,15 @@ if abs(dc_gain) le 0
 end
 
 * CODE SWEEP
-let output = vector(128)
-let code = 0
-repeat 128
-  foreach bit 6 5 4 3 2 1 0
-    alter vt$bit dc = supply * (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))
-  end
-  op
-  let diff = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
-  set last = $curplot
-  setplot const
-  let output[code] = {$last}.diff
-  destroy $last
-  let code = code + 1
+dc vcode 0 127 1
+let output = v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)
+set last = $curplot
+setplot const
+let output = {$last}.output
+destroy $last
+if length(output) ne 128
+  echo Error: the code sweep gave no 128 points
+  quit
 end
 
 * FIGURES

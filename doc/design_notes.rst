@@ -318,3 +318,28 @@ tt every one of its 131 operating points still went to gmin stepping, so it was 
 The model bench now uses the calibration bench's rule: a singular matrix is let through where gmin stepping completes
 it within the next lines, and any other error line, a failed gmin stepping and a missing value still stop the bench
 (``tools/model_blocks.py``, with a case of each in ``tests/cases/model_blocks``).
+
+19. Every whole-circuit bench slower with the calibration blocks in place
+-------------------------------------------------------------------------
+
+The plan costed the calibration benches alone, at 3,000 CPU-s, against a CI of 956 s on 8 cores and 3,167 s on two.
+The first CI with the calibration built (commit 2bfd099, 8 cores) spent 2,324 s in the sign-off's spec check alone,
+about 18,400 CPU-s summed over its run folders, of which the two calibration benches took 4,350. The rest came from
+the benches of the first release, each of which now simulates the comparator (64 devices, idle) and the DAC's muxes
+(30 devices) beside the 188 of the first release. Measured one run at a time on the tt decks of that CI run:
+
+=========================================  ===========  =====================  ============================
+Run                                        As built     Without the comparator  First release's DAC as well
+=========================================  ===========  =====================  ============================
+feedthrough, tt sample 1 (CPU-s)           149          95 to 105              81
+trim, tt (CPU-s)                           41.2         12.0
+=========================================  ===========  =====================  ============================
+
+In the transients the idle devices cost their evaluation at every step (matrix load time 14.1 against 11.5 s over
+20 ns at the same 4,012 time points). In the trim bench every one of its 131 operating points went to gmin stepping
+(design note 18), against 17 without the comparator.
+
+The trim bench now sweeps the code as a DC source, with the seven bit levels taken from it by B sources, so that each
+code starts from the last one's solution: 11.6 CPU-s against 41.2 at tt, with the same range and steps to 1 nV at tt
+and at ss_cold on two mismatch samples. The other benches keep the whole circuit, the comparator included, since the
+product is judged as built. The CI times with this are in the README.

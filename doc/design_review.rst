@@ -167,9 +167,12 @@ figures.
      - One transient has one maximum step, and mixing needs 5 ps. A calibration of 1 us after 1.4 us of start-up at 5 ps
        is about 480,000 steps, so 40 such runs would add 33 to 68 minutes on 8 cores and pass the time limit on 2 cores.
      - high
-     - Two benches. The calibration runs from power-up with the LO off at a 5 ns maximum step, which halving leaves
-       @@. The feedthrough at the found code is a second ngspice run of the same sample at 5 ps, on two samples at each
-       of the four corners in CI and ten by ``make calibrated-ft-record``. The two add @@ CPU-s to CI.
+     - Two benches. The calibration runs from power-up with the LO off at a 500 ps maximum step, since 5 ns crossed the
+       comparator's regeneration on some samples (design note 17). Halving it to 250 ps kept code 64 at tt and moved
+       the residual by 0.017 LSB against 0.05 LSB (``make calibration-step``). The feedthrough at the found code is a
+       second ngspice run of the same sample at 5 ps, on two samples at each of the four corners in CI, the fewest the
+       sign-off takes, and ten by ``make calibrated-ft-record``. The two add @@CPU CPU-s to CI, over the 3,000 allowed,
+       and the item stands in the pending list.
      - CI time on 8 and on 2 cores (README), ``make calibration-step``, ``make calibrated-ft-record``
    * - R26
      - With the TRIM mux inside the logic, unknown CAL_SEL and TRIM make all seven DAC bits and CAL_CODE unknown in the
@@ -202,7 +205,10 @@ figures.
        LSB at IF_OUT, so a sample near a half code lands two codes off in about 2 % of runs. A noise source at the
        comparator input would be an ideal source between two of the IP's blocks.
      - medium
-     - @@. The calibration benches add one seeded Gaussian draw for each decision at the IF pins, in series with the
+     - The comparator integrates on 37 fF at each of its first-stage nodes with a weak-inversion input pair and a
+       15 kohm tail, which brings the decision noise with the IF stage's, after averaging, to 0.181 mV rms at
+       ff_hot_lowv, the worst of five corners (.noise estimate, design note 16). The calibration benches add one seeded
+       Gaussian draw for each decision at the IF pins, in series with the
        100 ohm source (70 uV, from the estimate), and ff_hot_lowv (IF common mode 0.38 V) joins the calibration corners.
      - cmp_noise (.noise estimate) at five corners, cal_code at five corners on ten samples
 

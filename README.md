@@ -2,23 +2,29 @@
 
 Sirmix is a 2.4 GHz ISM-band up-conversion mixer IP for the transmit path of a low-power radio on IHP SG13G2. It moves a
 10 MHz differential IF to 2.40 GHz with a 2.39 GHz LO, from one 1.08 to 1.32 V supply over -20 to 85 C, and keeps the LO
-feedthrough low with a 7-bit offset trim.
+feedthrough low with a 7-bit offset trim, whose code a start-up calibration on the chip finds itself.
 
 The circuit is an amplifier-based mixer with one device between the rails in each stage. A resistive-feedback
 common-source pair amplifies the IF, a passive NMOS quad commutates it onto the AC-coupled gates of a common-source output
 pair, and LC loads at the output pair's drains pick out the 2.4 GHz products. A binary current DAC at the IF stage output
-cancels the DC offset that the quad would otherwise turn into LO feedthrough.
+cancels the DC offset that the quad would otherwise turn into LO feedthrough. At start-up, with the LO off, a clocked
+comparator with an input swap watches the IF stage outputs and a small controller, synthesised and routed by the kit's
+OpenROAD flow, runs two binary searches on the DAC code and holds their mean.
 
 ```
- IREF 20 uA --> bias --+-- VB7 (output pair gate bias)        IF replica --> trim_dac <-- TRIM6..TRIM0
+ IREF 20 uA --> bias --+-- VB7 (output pair gate bias)        IF replica --> trim_dac <-- TRIM6..0 or CAL_CODE6..0 (CAL_SEL)
                        +-- IBS --> lo_bias <-- LOP/LON       IBU (unit bias) ---^   | IF_OUTP/N
  IFP/IFN --> if_stage --------- IF_OUTP/N ---------> quad --- QP/QN --||--> out_pair --> RFP/RFN
-      +---- FBP/FBN (Rf gate ends)            LGP/LGN (LO gates)             tank (L, Q = 10, C) to VDD
- [ core, drawn: if_stage + lo_bias + quad + out_pair ]          [ schematic: bias, trim_dac, tank ]
+      +---- FBP/FBN (Rf gate ends)     |      LGP/LGN (LO gates)             tank (L, Q = 10, C) to VDD
+                                       +--> comparator (input swap) -- CMP --> cal_sar --> CAL_CODE6..0, CAL_DONE, CAL_OOR
+                                              CMP_EN, CMP_CK, SWAP <-- cal_sar <-- CAL_CLK, CAL_RSTN, CAL_START
+ [ core, drawn: if_stage + lo_bias + quad + out_pair ]  [ schematic: bias, trim_dac, comparator, tank ]  [ cal_sar: routed ]
 ```
 
 The core is drawn by `layout/core.py` and every bench simulates its extracted netlist (capacitance only). Bias, trim
-DAC and tank stay schematic, with estimated loads for the wiring outside the core.
+DAC, comparator and tank stay schematic, with estimated loads for the wiring outside the core. The calibration logic
+`rtl/cal_sar.sv` is placed and routed by `flow/run.sh`, and the whole-circuit calibration benches run it inside ngspice
+through d_cosim.
 
 ## Results
 
@@ -164,10 +170,30 @@ same two decks by hand at ss_hot, 2026-12-24, on the schematic). We allow 0.05 d
 | RFP, RFN | out | open drains with the tank to VDD, 150 fF driver load per side |
 | IREF | in | 20 uA sunk into the IP |
 | TRIM6 to TRIM0 | in | trim word, CMOS levels. Code 64 is the centre, and a higher code pulls IF_OUTP down |
+| CAL_SEL | in | low: the DAC takes TRIM6 to TRIM0, as in the first release. High: it takes CAL_CODE6 to CAL_CODE0 |
+| CAL_CODE6 to CAL_CODE0 | in | the calibration logic's code register, 64 after reset |
+| CMP_EN, CMP_CK, SWAP | in | from the calibration logic: comparator enable, strobe (decides on the rising edge) and input swap. With CMP_EN low the swap switches are open and the comparator draws no static current |
+| CMP | out | the comparator's decision, held until the next strobe, 0 while CMP_EN is low |
 
-The trim code is computed from two operating points (codes 32 and 96) with the IF inputs at rest and the LO off, then
-rounded and checked with a third. A code found at one corner drifts with temperature and supply; the start-up
-calibration of later work is meant to remove that drift.
+The calibration logic `cal_sar` is a block of its own, placed and routed by the kit's flow (142 by 145 um), and sits
+beside the analog macro. Its pins are CAL_CLK (8 to 32 MHz), CAL_RSTN (asynchronous, active low), CAL_START, CAL_DONE
+and CAL_OOR; the rest connect to the macro's pins of the same names. A user who drives the trim word from outside ties
+CAL_SEL low and may hold CAL_RSTN low, and the pin-word mode then behaves as in the first release.
+
+## Calibration
+
+After power-up, with the LO off and the IF inputs at rest, the user holds CAL_SEL high and releases CAL_RSTN. The logic
+ignores CAL_START for 64 clocks (2 us at 32 MHz), which outlasts the start-up of every bias and of the DAC's unit gate.
+CAL_START, already high at the release or raised later, then enables the comparator and starts search A: seven bits,
+MSB first from code 64, two clocks a bit. Search B repeats it with the comparator's inputs swapped and each decision
+inverted. The rounded mean of the two codes cancels the comparator's offset. The logic then opens the swap switches,
+drops CMP_EN, holds the mean in CAL_CODE and raises CAL_DONE, 2.954 us after the release at 32 MHz. CAL_OOR is set if
+either search ended at code 0 or 127. The LO may then start and CAL_CLK may stop. The datasheet gives the timing, the
+plot of a search and the decision noise.
+
+The calibration nulls what the operating-point procedure nulls, the DC difference at the IF stage outputs, so its code
+follows temperature and supply without a table. A code found once at one temperature reaches -33.8 dBc after the drift
+(`make trim-drift`); the calibration repeated at the new conditions lands within one LSB of the operating-point code.
 
 ## Sign-off and tools
 
@@ -178,7 +204,7 @@ drawn core (DRC, LVS, extraction, its two rows and its layout fault). `signoff/s
 specification and the two circuit faults.
 
 The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
-`$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy, pytest and matplotlib, Icarus Verilog 13 for the model, and GNU make.
+`$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy, pytest and matplotlib, Icarus Verilog 13 for the model, the logic benches and d_cosim, OpenROAD with OpenSTA and Yosys and the stock OpenROAD-flow-scripts at `$FLOW_HOME` for the logic, and GNU make.
 
 | Command | What it does |
 |---|---|
@@ -192,17 +218,26 @@ The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, 
 | `make model-check` | the model's self-checking testbench in Icarus |
 | `make trim-curve`, `trim-drift`, `ft-sweep`, `iip3-check`, `noise` | the datasheet's characterisation runs on the extracted core, outside CI (`bench/characterisation.toml`) |
 | `make datasheet-plots` | the gain, feedthrough and trim plots of the datasheet from those runs |
+| `make offset-spread` | the untrimmed offset from operating points on 30 samples of each view (design note 12) |
+| `make logic-check` | the calibration logic's self-checking bench and reset test in Icarus, with the operating point that pins the decision sign |
+| `make flow` | the kit's OpenROAD flow on the calibration logic, its slack, violations, area and power, and the bench on the routed netlist |
+| `make cosim` | compiles the logic for d_cosim (a prerequisite of the sign-off) |
+| `make calibration-step` | the calibration at tt at a 500 ps and at a 250 ps maximum step |
+| `make calibrated-ft-record` | the feedthrough after calibration on ten samples at the four corners |
+| `make calibration-plot` | the plot of the search at tt from a sign-off run |
 | `bash .ci/run` | what CI runs: tool checks, the generated netlist check, the layout, `make test`, and the pending list |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one block a file: if_stage, lo_bias, quad, out_pair, tank, bias, trim_dac (generated by `circuit/trim_dac.py`), core, sirmix_fb, sirmix |
-| `bench/` | ngspice decks: mixer, feedthrough, feedthrough_raw, trim, stability, startup, core (IF gain of the core alone), with the shared sources in drive.sp and trim_word.sp, the crossings and characterisation configurations and their decks |
+| `circuit/` | one block a file: if_stage, lo_bias, quad, out_pair, tank, bias, trim_dac (generated by `circuit/trim_dac.py`), comparator, core, sirmix_fb, sirmix |
+| `rtl/` | the calibration logic `cal_sar.sv`, its self-checking bench `cal_sar_tb.sv` and its reset test `cal_sar_reset_tb.sv` |
+| `flow/` | `run.sh`, which runs the kit's stock OpenROAD flow on the logic, with its configuration, constraints and timing and power scripts |
+| `bench/` | ngspice decks: mixer, feedthrough, feedthrough_raw, trim, stability, startup, core (IF gain of the core alone), comparator, comparator_noise, calibration and calibrated_ft with the d_cosim wrapper `cal_cosim.sv` and its pins `cal_logic.sp`, with the shared sources in drive.sp, trim_word.sp and cal_idle.sp (the calibration pins tied idle), the crossings and characterisation configurations and their decks |
 | `model/` | the real-number SystemVerilog model, its run top for the sign-off and its testbench |
 | `layout/` | `core.py`, which draws the core with the kit's PCells, and `rules.py`, its two rule measurements |
-| `tools/` | `tones.py` (tone projection on a uniformly resampled transient), `mixer_figures.py`, `coupling.py` (coupling imbalance from an extracted netlist), `layout_png.py`, `plots.py`, `crossings.sh`, the model bench (`model_bench.py`, `model_blocks.py`), `characterise.py` and `datasheet_plots.py` |
+| `tools/` | `tones.py` (tone projection on a uniformly resampled transient), `mixer_figures.py`, `coupling.py` (coupling imbalance from an extracted netlist), `layout_png.py`, `plots.py`, `crossings.sh`, the model bench (`model_bench.py`, `model_blocks.py`), `characterise.py`, `datasheet_plots.py`, the logic bench `logic_bench.py`, the flow's figures `flow_figures.py` and the calibration benches `calibration_bench.py` |
 | `signoff/` | the configurations of the whole circuit and of the core, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the design notes, the crossings and the plots |
