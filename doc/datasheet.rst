@@ -8,15 +8,19 @@ image is present at the output and is not counted in the gain.
 The mixer is amplifier-based, with one device between the rails in each stage. A resistive-feedback common-source pair
 amplifies the IF. A passive NMOS quad commutates it onto the AC-coupled gates of a common-source output pair, whose LC
 loads pick out the 2.4 GHz products. A seven-bit binary current DAC at the IF stage output cancels the DC offset that the
-quad would turn into LO feedthrough.
+quad would turn into LO feedthrough. Its code comes from the TRIM pins or from a start-up calibration: with the LO off,
+a clocked comparator with an input swap watches the IF stage outputs, and a small controller, placed and routed by the
+kit's OpenROAD flow, runs two binary searches on the code and holds their mean.
 
 .. code-block:: text
 
-    IREF 20 uA --> bias --+-- VB7 (output pair gate bias)        IF replica --> trim_dac <-- TRIM6..TRIM0
+    IREF 20 uA --> bias --+-- VB7 (output pair gate bias)        IF replica --> trim_dac <-- TRIM6..0 or CAL_CODE6..0 (CAL_SEL)
                           +-- IBS --> lo_bias <-- LOP/LON       IBU (unit bias) ---^   | IF_OUTP/N
     IFP/IFN --> if_stage --------- IF_OUTP/N ---------> quad --- QP/QN --||--> out_pair --> RFP/RFN
-                                               LGP/LGN (LO gates)              tank (L, Q = 10, C) to VDD
-    [ core, drawn: if_stage + lo_bias + quad + out_pair ]          [ schematic: bias, trim_dac, tank ]
+                                          |      LGP/LGN (LO gates)              tank (L, Q = 10, C) to VDD
+                                          +--> comparator (input swap) -- CMP --> cal_sar --> CAL_CODE6..0, CAL_DONE, CAL_OOR
+                                                 CMP_EN, CMP_CK, SWAP <-- cal_sar <-- CAL_CLK, CAL_RSTN, CAL_START
+    [ core, drawn: if_stage + lo_bias + quad + out_pair ]  [ schematic: bias, trim_dac, comparator, tank ]  [ cal_sar: routed ]
 
 Pins
 ----
@@ -46,6 +50,24 @@ Pins
    * - TRIM6 to TRIM0
      - in
      - trim word at CMOS levels. Code 64 is the centre, and a higher code moves the input-referred offset up by one LSB.
+   * - CAL_SEL
+     - in
+     - low: the DAC takes TRIM6 to TRIM0, as in the first release. High: it takes CAL_CODE6 to CAL_CODE0.
+   * - CAL_CODE6 to CAL_CODE0
+     - in
+     - the calibration logic's code register, 64 after reset
+   * - CMP_EN, CMP_CK, SWAP
+     - in
+     - from the calibration logic: comparator enable, strobe (decides on the rising edge) and input swap. With CMP_EN
+       low every swap switch is open and the comparator draws no static current.
+   * - CMP
+     - out
+     - the comparator's decision, held until the next strobe, and 0 while CMP_EN is low
+
+The calibration logic ``cal_sar`` is a block of its own beside the analog macro, 142 by 145 um as routed. Its pins are
+CAL_CLK (8 to 32 MHz), CAL_RSTN (asynchronous reset, active low), CAL_START, CAL_DONE and CAL_OOR, and the rest connect
+to the macro's pins of the same names. With CAL_SEL low, and CAL_RSTN held low if the logic is not used, the pin-word
+mode behaves as in the first release.
 
 Operating conditions
 --------------------
@@ -359,21 +381,23 @@ The code is found from operating points, never by searching in transients:
 #. Take a third operating point at that code and check the residual.
 
 In the sign-off the feedthrough bench does this on each mismatch sample before its transient, and the worst trimmed
-sample of the forty reads -36.7 dBc (ss_cold).
+sample of the forty reads -37.1 dBc (ss_cold). On the chip the start-up calibration below finds the code.
 
 .. image:: img/trim_curve.png
 
 The transfer curve above comes from ``make trim-curve`` (operating points at all 128 codes, extracted core, no mismatch,
 run on 2026-12-25 at 01:02 UTC on the circuit of commit aab9f1f). The range is -20.62 to +20.30 mV at tt,
 -18.23 to +17.94 mV at ss_cold and -19.37 to +19.07 mV at ff_cold, and every step lies within 0.3 % of the LSB
-(0.322, 0.285 and 0.303 mV).
+(0.322, 0.285 and 0.303 mV). Rerun at 07:19 UTC on commit e6b72c6, with the DAC's muxes and an idle comparator in
+place (an earlier cut of the comparator than the one released), the range and steps came out the same to 0.001 mV.
 
 .. image:: img/feedthrough_code.png
 
 The feedthrough against code comes from ``make ft-sweep`` (transients at nine codes, extracted core, tt, no mismatch,
 run at 01:03 UTC on the same circuit) and from the model at tt. Away from the optimum the feedthrough follows the
 offset, about -24.5 dBc at 2.58 mV (8 LSB) and -31 dBc at 1.29 mV (4 LSB). One LSB off the optimum reads -42.7 and
--45.7 dBc, and the optimum -51.5 dBc. The model follows the transistors within
+-45.7 dBc, and the optimum -51.5 dBc. Rerun at 07:30 UTC on commit e6b72c6 as above, the nine codes read
+-24.32, -30.36, -36.44, -42.64, -51.93, -45.60, -37.80, -31.06 and -24.69 dBc. The model follows the transistors within
 1.0 dB at codes 56 to 63, 68 and 72, where the offset sets the line. It misses the floor near the optimum, with
 -65.0 dBc at code 64 against -51.5 dBc, and -42.1 and -36.1 dBc one and two codes above against -45.7 and -37.8 dBc.
 Its residual comes from the quad's block run, which lumps every extracted capacitance to VSS and so loses the LO's
@@ -386,7 +410,8 @@ Drift of a trimmed code
 A code found at 27 C and 1.2 V drifts with temperature and supply, because the LSB follows the IF pair's gm/ID and the
 offset has its own drift. ``make trim-drift`` found the code at tt, 27 C and 1.2 V, held it, and took the residual
 offset by operating point at every combination of -20, 27 and 85 C and 1.08, 1.2 and 1.32 V (extracted core, run at
-01:02 UTC on the same circuit). The feedthrough column converts the worst residual with the model's law at tt, which
+01:02 UTC on the circuit of commit aab9f1f; rerun at 07:20 UTC on commit e6b72c6 as above, it found the same codes and
+a worst residual of 0.852 mV for sample 1). The feedthrough column converts the worst residual with the model's law at tt, which
 is 20·log10(2·Voff·H_LO·Kmean / (H_USB·K_USB·Vpin)) with the -20 dBm IF giving Vpin = 82.8 mV at the pins.
 
 .. list-table::
@@ -420,8 +445,8 @@ is 20·log10(2·Voff·H_LO·Kmean / (H_USB·K_USB·Vpin)) with the -20 dBm IF gi
 
 The drift grows with the distance of the code from 64, since the LSB moves by about ±12 % over temperature while the
 offset that the code cancels stays. For sample 1 (code 81) the residual swings from -0.76 to +0.86 mV, which keeps the
-feedthrough under the -30 dBc limit at every point but leaves less than 4 dB. A start-up calibration removes this
-drift.
+feedthrough under the -30 dBc limit at every point but leaves less than 4 dB. The start-up calibration removes this
+drift, since it finds the code again at the conditions of each start.
 
 Linearity
 ---------
@@ -493,7 +518,8 @@ the bias node so that VBS stays at 0.730 V. The RF differential output noise den
 
 The IF stage alone gives 13.0 nV/√Hz at its output at 10 MHz, or 3.77 nV/√Hz referred to the IF source. In the
 switching mixer the output pair and tank noise around the odd LO harmonics also folds to 2.40 GHz, so the true output
-noise is higher than this estimate.
+noise is higher than this estimate. Rerun at 07:30 UTC on commit e6b72c6 with the DAC's muxes and an idle comparator
+in place, it read 14.0 nV/√Hz at the RF output and 13.0 nV/√Hz (3.77 at the source) for the IF stage.
 
 Core layout
 -----------
@@ -552,8 +578,14 @@ be made in this circuit.
      - the tank capacitors drawn 32 by 32 um instead of 18.5 by 18.5 um
      - the tank resonates near 1.6 GHz and the gain at 2.40 GHz falls by about 20 dB. Tried once at tt, the mixer bench
        read -8.32 dB. The model moves with it, since its tank comes from a block run, and read H_USB = 0.274 against
-       3.19 and a gain of -8.66 dB.
-     - gain
+       3.19 and a gain of -8.66 dB. The sign-off judges it on the typical-corner gain row alone, which reads @@TANK.
+     - function_tt
+   * - ``cal_sar_phase_never_set`` (signoff/sirmix.toml)
+     - the phase bit of ``rtl/cal_sar.sv`` never set at the end of search A
+     - search B repeats search A with the inputs unswapped, so the mean keeps the comparator offset, about ten codes at
+       8 mV and the least LSB. Tried once on a copy, the logic bench counted 1275 failures; in the sign-off run it
+       counted @@LOGIC.
+     - logic_bench
    * - ``lgn_beside_qp`` (signoff/core.toml)
      - the LGN tap of the quad's bottom row run out beside the QP riser in ``layout/core.py``
      - about 0.2 fF from LGN to QP that LGP does not see, which passes DRC and LVS. Tried once, the coupling imbalance
@@ -574,3 +606,14 @@ Not run
   -51.5 dBc) with the window opened at 330 ns, so the short settling errs towards more feedthrough there. A longer
   settling was not run under mismatch.
 - Noise was estimated by .noise in one static phase, and no noise figure is given.
+- The calibration was run at five corners (the four of the specification and ff_hot_lowv, the lowest IF common mode)
+  on ten samples each, not at ff_hot_highv, ss_bcs or ff_wcs. The feedthrough after calibration runs on two samples at
+  each of the four corners in CI and on ten in ``make calibrated-ft-record``.
+- The calibration benches run the logic as RTL through d_cosim, not its routed netlist; the routed netlist runs the
+  logic bench in Icarus with the kit's cell Verilog, without back-annotated delays. The logic's GDS was not checked by LVS, since the
+  flow's own LVS step fails as installed, and the logic is not drawn beside the core.
+- The comparator and the DAC's muxes are schematics, with estimated wiring; their mismatch was run on three samples
+  in the comparator bench and within the whole circuit in the calibration bench.
+- The decision noise is a .noise estimate over an integration window, and the calibration benches add it as a seeded
+  draw at the IF pins; no transient noise of the transistors was simulated.
+- The comparator's offset and timing were not run at the three other corners of our own.

@@ -315,9 +315,16 @@ eight corners (about 190 Newton iterations against 60 without it). A minimum NMO
 let it converge directly at five corners but not at ss_cold, ss_hot and ss_bcs, and in the whole-circuit trim bench at
 tt every one of its 131 operating points still went to gmin stepping, so it was not kept.
 
-The model bench now uses the calibration bench's rule: a singular matrix is let through where gmin stepping completes
-it within the next lines, and any other error line, a failed gmin stepping and a missing value still stop the bench
-(``tools/model_blocks.py``, with a case of each in ``tests/cases/model_blocks``).
+The model bench now uses the calibration bench's rule: a singular matrix is let through where gmin or source
+stepping completes it within the next lines, and any other error line, a stepping that fails and a missing value
+still stop the bench (``tools/model_blocks.py``, with a case of each in ``tests/cases/model_blocks``).
+
+The ten-sample record of the feedthrough after calibration then lost two of its forty runs to the log itself. ngspice
+wrote its notes on stderr, unbuffered, into the same file as its block-buffered stdout, so one note landed inside a
+printed value (``offset_96_mv = -2.63028Note: Starting dynamic gmin stepping ... 0102e+01``, tt sample 7) and one
+warning behind half a line (``Using SPARSE 1.3 as Direct Warning: singular matrix``, ss_cold sample 5). The benches
+that run ngspice themselves (model, logic and the two calibration benches) now run it with stdout line-buffered,
+as the sign-off runs its own decks, and a singular-matrix warning is found anywhere in a line.
 
 19. Every whole-circuit bench slower with the calibration blocks in place
 -------------------------------------------------------------------------

@@ -211,6 +211,15 @@ def test_singular_matrix_that_gmin_stepping_completes_is_let_through():
     assert model_blocks.printed_values(text, ("out_64",)) == {"out_64": pytest.approx(3.0144284929e-07)}
 
 
+def test_singular_matrix_inside_a_line_is_let_through_where_gmin_stepping_completes():
+    text = model_blocks.check_log(CASES / "singular_midline.log")
+    assert model_blocks.printed_values(text, ("lsb_out_mv",)) == {"lsb_out_mv": pytest.approx(1.0046120234)}
+
+
+def test_singular_matrix_that_true_gmin_stepping_completes_is_let_through():
+    assert "out_64" in model_blocks.check_log(CASES / "singular_true_gmin.log")
+
+
 @pytest.mark.parametrize("name", ["timestep.log", "error.log", "absent.log", "singular_failed.log"])
 def test_failed_simulation_fails(name):
     with pytest.raises(model_blocks.InputError):

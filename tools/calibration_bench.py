@@ -3,7 +3,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -79,14 +78,7 @@ def simulate(folder, name, text):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text, encoding="ascii")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, check=False)
-        except OSError as error:
-            raise InputError(f"ngspice: {error.strerror}") from None
-    if result.returncode != 0:
-        raise InputError(f"{log}: ngspice exited with {result.returncode}")
+    model_blocks.run_ngspice(folder, deck, log)
     return checked_log(log)
 
 

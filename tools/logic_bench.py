@@ -71,14 +71,7 @@ def operating_point(folder, header, netlist):
     deck = folder / "trim_op.sp"
     log = folder / "trim_op.log"
     deck.write_text(operating_point_deck(header, netlist, model_blocks.header_vdd(header)), encoding="ascii")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, check=False)
-        except OSError as error:
-            raise InputError(f"ngspice: {error.strerror}") from None
-    if result.returncode != 0:
-        raise InputError(f"{log}: ngspice exited with {result.returncode}")
+    model_blocks.run_ngspice(folder, deck, log)
     return differences(log)
 
 

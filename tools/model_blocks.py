@@ -60,8 +60,9 @@ ERROR_PATTERNS = (re.compile(r"^\s*error", re.IGNORECASE),
                   re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
                   re.compile(r"singular matrix", re.IGNORECASE),
                   re.compile(r"no such vector", re.IGNORECASE))
-SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
-RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"Warning: singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
+RECOVERY_LINES = 12
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -195,19 +196,44 @@ def header_vdd(path):
 
 # SIMULATION RESULTS
 
+def run_ngspice(folder, deck, log):
+    """ngspice in batch mode on a deck in folder, stdout and stderr into one log. stdout is line-buffered, so that
+    ngspice's notes on stderr fall between whole lines and never inside a printed value (design note 18)."""
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", Path(deck).name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, check=False)
+        except OSError as error:
+            raise InputError(f"ngspice: {error.strerror}") from None
+    if result.returncode != 0:
+        raise InputError(f"{log}: ngspice exited with {result.returncode}")
+
+
+def recovered(lines, number):
+    """Whether the singular matrix on line number was followed by a gmin or source stepping that completed, before
+    another singular matrix and within the next lines."""
+    for line in lines[number + 1:number + 1 + RECOVERY_LINES]:
+        if SINGULAR.search(line):
+            return False
+        if RECOVERED.search(line):
+            return True
+    return False
+
+
 def check_log(path):
     """The log's text, refused on any error line. A singular matrix at the first try of an operating point is let
-    through where gmin stepping completes it within the next lines: the idle comparator's stacked devices leave nodes
+    through where gmin or source stepping then completes it: the idle comparator's stacked devices leave nodes
     between two off transistors, such as the middle of its clock gate, that the first Newton step finds singular at
-    some corners (design note 18)."""
+    some corners (design note 18). A stepping that fails ends in an error line, which is refused."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
     lines = text.splitlines()
     for number, line in enumerate(lines):
-        recovered = SINGULAR.search(line) and any(RECOVERED.search(after) for after in lines[number + 1:number + 5])
-        if not recovered and any(pattern.search(line) for pattern in ERROR_PATTERNS):
+        if SINGULAR.search(line) and recovered(lines, number):
+            continue
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
             raise InputError(f"{path}:{number + 1}: {line.strip()}")
     return text
 
@@ -439,14 +465,7 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text, encoding="ascii")
-        with open(log, "w") as handle:
-            try:
-                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                        stderr=subprocess.STDOUT, check=False)
-            except OSError as error:
-                raise InputError(f"ngspice: {error.strerror}") from None
-        if result.returncode != 0:
-            raise InputError(f"{log}: ngspice exited with {result.returncode}")
+        run_ngspice(self.folder, deck, log)
         return check_log(log)
 
     def drive_lines(self, *names):
