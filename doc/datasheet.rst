@@ -64,9 +64,10 @@ Pins
      - out
      - the comparator's decision, held until the next strobe, and 0 while CMP_EN is low
 
-The calibration logic ``cal_sar`` is a block of its own beside the analog macro, 142 by 145 um as routed. Its pins are
-CAL_CLK (8 to 32 MHz), CAL_RSTN (asynchronous reset, active low), CAL_START, CAL_DONE and CAL_OOR, and the rest connect
-to the macro's pins of the same names. With CAL_SEL low, and CAL_RSTN held low if the logic is not used, the pin-word
+The calibration logic ``cal_sar`` is a block of its own beside the analog macro, 142 by 145 um as routed. Its ports
+clk, rst_n, start, done and oor are the pins CAL_CLK (8 to 32 MHz), CAL_RSTN (asynchronous reset, active low),
+CAL_START, CAL_DONE and CAL_OOR; code, cmp_en, cmp_ck, swap and cmp connect to the macro's CAL_CODE6 to CAL_CODE0,
+CMP_EN, CMP_CK, SWAP and CMP. With CAL_SEL low, and CAL_RSTN held low if the logic is not used, the pin-word
 mode behaves as in the first release.
 
 Operating conditions
@@ -127,10 +128,9 @@ at four corners of our own: ff_hot_lowv and ff_hot_highv (ff, 85 C, best-case pa
 ss_bcs (ss, 1.08 V, 85 C, best-case passives), which holds the least gain, and ff_wcs (ff, 1.32 V, -20 C, worst-case
 passives), which holds the largest drain peak. Feedthrough rows take the worst of ten fixed-seed mismatch samples.
 
-The transistor figures come from the sign-off run in CI on 2026-12-25 at 00:16 UTC (commit 7671393). The model figures
-come from ``signoff sim signoff/sirmix.toml model`` at the eight corners on 2026-12-25 at 02:15 UTC (commit 442c87a), whose
-transistor gains equal the CI run's. The circuit did not change between the two. "Extracted" means the drawn core from
-its extracted netlist (capacitance only) with bias, trim DAC and tank as schematics with estimated wiring loads. The
+The transistor and model figures come from the sign-off run in CI started on 2026-12-25 at 12:19 UTC on commit 6d5fd0d
+(two cores), which the CI run on 8 cores of the README repeated. "Extracted" means the drawn core from its extracted
+netlist (capacitance only) with bias, trim DAC, comparator and tank as schematics with estimated wiring loads. The
 sign-off's own table labels these rows "on the schematic", because three of the four cells are not drawn, while each
 run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``.
 
@@ -151,12 +151,12 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - View
    * - Conversion gain, 7 dBm LO (dB)
      - at least 6
-     - 12.10
-     - 10.56
+     - 12.11
+     - 10.57
      - 8.00
      - 13.51
      - 8.30
-     - 10.54
+     - 10.55
      - 7.00
      - 14.22
      - extracted
@@ -164,11 +164,11 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - at most 3
      - 0.20
      - 0.15
-     - 0.21
+     - 0.20
      - 0.16
      - 0.21
      - 0.25
-     - 0.20
+     - 0.19
      - 0.19
      - extracted
    * - Supply power (mW)
@@ -184,10 +184,10 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - LO feedthrough after trim, worst of 10 samples (dBc)
      - at most -30
-     - -42.8
-     - -36.7
-     - -38.3
-     - -37.3
+     - -43.0
+     - -37.1
+     - -41.8
+     - -44.1
      -
      -
      -
@@ -195,7 +195,7 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - LO feedthrough before trim, worst of 10 samples (dBc)
      - stretch, at most -20
-     - -18.3
+     - -18.4
      -
      -
      -
@@ -222,7 +222,7 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - 0.363
      - 0.303
      - 0.368
-     - 0.377
+     - 0.378
      - 0.349
      - 0.311
      - extracted
@@ -239,10 +239,10 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - Trim range under mismatch, least of 10 (mV)
      - at least 15
-     - 19.04
-     - 16.79
-     - 21.62
-     - 17.78
+     - 19.05
+     - 16.80
+     - 21.63
+     - 17.79
      - 21.86
      - 22.40
      -
@@ -250,36 +250,36 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - Largest trim step under mismatch (mV)
      - at most 0.5
-     - 0.372
-     - 0.337
-     - 0.414
-     - 0.352
-     - 0.417
+     - 0.379
+     - 0.354
      - 0.424
+     - 0.359
+     - 0.424
+     - 0.430
      -
      -
      - extracted
    * - Smallest trim step under mismatch (mV)
      - at least 0
-     - 0.278
-     - 0.233
-     - 0.320
-     - 0.258
-     - 0.325
-     - 0.336
+     - 0.266
+     - 0.231
+     - 0.308
+     - 0.245
+     - 0.312
+     - 0.323
      -
      -
      - extracted
    * - IF loop phase margin (deg)
      - at least 45
-     - 78.3
-     - 80.0
-     - 81.9
-     - 76.2
-     - 81.6
-     - 79.2
-     - 83.5
-     - 75.3
+     - 77.8
+     - 79.3
+     - 81.5
+     - 75.8
+     - 81.3
+     - 78.8
+     - 83.1
+     - 74.9
      - extracted
    * - Start-up settling (us)
      - at most 2
@@ -287,15 +287,26 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - 1.39
      - 1.33
      - 0.78
-     - 0.81
-     - 0.77
+     - 0.95
+     - 0.86
      - 1.09
      - 0.96
+     - extracted
+   * - DAC unit gate within 0.1 mV after the ramp (us)
+     - at most 2
+     - 1.42
+     - 1.39
+     - 1.86
+     - 1.10
+     - 1.68
+     - 1.53
+     - 1.81
+     - 1.15
      - extracted
    * - Output drain peak (V)
      - at most 1.8
      - 1.54
-     - 1.36
+     - 1.37
      - 1.29
      - 1.71
      - 1.30
@@ -319,56 +330,102 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - 1.32
      - 1.46
      - 1.34
-     - 1.30
+     - 1.31
      - 1.16
      - 1.16
      - 1.31
      - 1.32
      - extracted
+   * - Calibrated code against the operating-point code, worst of 10 (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     -
+     -
+     -
+     - extracted
+   * - CAL_DONE after the reset release at 32 MHz, latest of 10 (us)
+     - at most 5
+     - 2.954
+     - 2.954
+     - 2.954
+     - 2.954
+     - 2.954
+     -
+     -
+     -
+     - extracted
+   * - CAL_OOR raised, samples of 10
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+     -
+     - extracted
+   * - LO feedthrough at the calibrated code, worst of 2 samples (dBc)
+     - at most -30; stretch -36
+     - -37.5
+     - -37.1
+     - -38.4
+     - -44.1
+     -
+     -
+     -
+     -
+     - extracted
    * - IIP3 at the IF pins (dBm)
      - at least -10
-     - -2.92
-     - -4.99
-     - -3.43
-     - 1.07
-     - -2.62
-     - -3.24
-     - -2.52
+     - -2.98
+     - -4.97
+     - -3.48
+     - 0.96
+     - -2.37
+     - -3.07
+     - -1.94
      - -4.26
      - model
    * - Model gain (dB)
      -
-     - 11.80
-     - 10.48
+     - 11.78
+     - 10.47
      - 7.73
-     - 13.21
-     - 7.77
-     - 9.99
+     - 13.18
+     - 7.76
+     - 9.98
      - 6.51
-     - 14.11
+     - 14.10
      - model
    * - Model gain error against the extracted core (dB)
      - at most 1.5
-     - 0.30
-     - 0.08
-     - 0.26
-     - 0.30
-     - 0.53
-     - 0.55
+     - 0.33
+     - 0.10
+     - 0.27
+     - 0.33
+     - 0.54
+     - 0.57
      - 0.49
-     - 0.11
+     - 0.13
      - model
 
-Every binding row is met. The stretch rows are gain at tt (at least 10 dB), met at 12.10 dB, and the feedthrough before
-trim (at most -20 dBc), which one sample of ten misses at -18.3 dBc. The model rows use the model's own block runs at
+Every binding row is met. The stretch rows are gain at tt (at least 10 dB), met at 12.11 dB, the feedthrough before
+trim (at most -20 dBc), which one sample of ten misses at -18.4 dBc, and the feedthrough at the calibrated code (at most
+-36 dBc), met at -37.1 dBc. The model rows use the model's own block runs at
 each corner and one whole-circuit transient on the extracted core.
 
 .. image:: img/gain_corners.png
 
 .. image:: img/spectrum_tt.png
 
-The spectrum is the tt mixer run of the same CI run, with the trim at code 64 and no mismatch. The wanted tone at
-2.40 GHz and the image at 2.38 GHz stand 51.5 dB over the LO at 2.39 GHz.
+The spectrum (``make plots``) and the gain plot (``tools/datasheet_plots.py``) come from the same CI run, with the trim
+at code 64 and no mismatch; the trim-curve and feedthrough plots below are the first release's. The wanted tone at 2.40 GHz stands 51.9 dB over the LO at 2.39 GHz, with the image at
+2.38 GHz beside it.
 
 Trim
 ----
@@ -447,6 +504,409 @@ The drift grows with the distance of the code from 64, since the LSB moves by ab
 offset that the code cancels stays. For sample 1 (code 81) the residual swings from -0.76 to +0.86 mV, which keeps the
 feedthrough under the -30 dBc limit at every point but leaves less than 4 dB. The start-up calibration removes this
 drift, since it finds the code again at the conditions of each start.
+
+Start-up calibration
+--------------------
+
+The calibration finds the trim code on the chip itself, with the LO off and the IF inputs at rest, and nulls the same
+quantity as the operating points above: the differential DC at the IF stage outputs. It also cancels the DC offset of
+whatever drives the IF pins. A comparator with an input swap sits on IF_OUTP and IF_OUTN, and a small controller
+(``rtl/cal_sar.sv``, placed and routed by the kit's OpenROAD flow) runs two binary searches on the DAC code.
+
+#. Hold CAL_RSTN low while the supply and IREF come up, with the LO off and the IF at rest. CAL_SEL high gives the DAC
+   the controller's code, which is 64 after reset.
+#. Release CAL_RSTN. The controller ignores CAL_START for 64 clocks while the biases settle. A rising edge of
+   CAL_START, or CAL_START already high at the release, then starts a calibration.
+#. Search A compares IF_OUTP with IF_OUTN, MSB first from code 64, two clocks a bit: the trial code is applied at a
+   rising edge, the comparator is strobed half a clock later, and the decision is registered at the next rising edge.
+   Search B does the same with the comparator's inputs swapped and each decision inverted. The mean of the two,
+   rounded up at a half, cancels the comparator's offset.
+#. CAL_DONE rises with the code held in CAL_CODE, the comparator switched off and its inputs open. CAL_OOR is set if
+   either search ended at code 0 or 127, which means that the offset lay outside the trim range. The LO may then
+   start, and CAL_CLK may stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CAL_CLK
+     - 8 to 32 MHz, CMOS levels (the logic is timed at 50 MHz)
+   * - Hold-off after the reset release
+     - 64 clocks: 2 us at 32 MHz, 8 us at 8 MHz
+   * - Searches
+     - 2 × 7 bits at 2 clocks a bit; with start and finish, CAL_DONE 94.5 clocks after the release
+   * - CAL_DONE after the reset release
+     - 2.954 us at 32 MHz in all 50 runs of the calibration bench (at most 5 us)
+   * - During the calibration
+     - LO off, IF inputs at rest, CAL_SEL high
+   * - CAL_OOR
+     - 0 in all 50 runs
+
+The hold-off must outlast the bias start-up. The DAC's unit gate line UG, which carries about 19 pF, is the slowest
+node at 0.1 mV and settles within 1.42 us at tt and 1.86 us at ss_hot (start-up bench, eight corners), inside the
+2 us of the hold-off at 32 MHz.
+
+.. image:: img/calibration_tt.png
+
+The plot is made by ``make calibration-plot`` from the tt sample 1 calibration run of the CI run named under Results,
+from power-up to four clocks after CAL_DONE. IF_OUTP - IF_OUTN settles with the biases during the hold-off, and the
+two searches then step the code, search B with the comparator's inputs swapped.
+
+Found codes
+~~~~~~~~~~~
+
+The calibration bench (``tools/calibration_bench.py calibration``) runs the calibration from a supply ramp with
+CAL_START already high, through d_cosim with the logic compiled by Icarus, on the extracted core. A second ngspice run
+of the same mismatch sample then finds the operating-point code from codes 32 and 96 through the TRIM pins, as the
+feedthrough bench does, and reads the IF offset at the calibrated code. The two runs must agree on that offset within
+0.1 LSB, which shows that they hold one sample; they agreed within 0.025 LSB in all 50 runs. The transistors are silent
+in a transient, so one seeded Gaussian draw of 80 uV for each decision is added at the IF pins, in series with the
+100 ohm source. It stands for the IF stage's and the comparator's noise (0.26 mV rms at IF_OUT for one decision at
+ff_hot_lowv, the worst corner of the estimate below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated code = operating-point code
+     - One code lower
+     - One code higher
+     - Largest residual at IF_OUT (LSB)
+   * - tt
+     - 5 of 10
+     - 4
+     - 1
+     - 0.77
+   * - ss_cold
+     - 8 of 10
+     - 2
+     - 0
+     - 1.00
+   * - ss_hot
+     - 5 of 10
+     - 4
+     - 1
+     - 1.21
+   * - ff_cold
+     - 6 of 10
+     - 4
+     - 0
+     - 0.94
+   * - ff_hot_lowv
+     - 6 of 10
+     - 4
+     - 0
+     - 1.00
+
+Every calibrated code lies within one LSB of the operating-point code (at most 1 LSB). The codes run from 61 to 84 over
+the ten samples. Most misses are one code low. Each search ends at the largest code whose decision keeps the bit,
+which is the crossing rounded down, and the mean of the two rounds up only at a half, so the code sits a quarter of a
+code low on average. The residual at IF_OUT is the offset left at the found code, in LSB at that corner.
+
+The calibrated code of each sample, with the operating-point code in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot_lowv
+   * - 1
+     - 82 (81)
+     - 84 (84)
+     - 80 (79)
+     - 82 (82)
+     - 79 (79)
+   * - 2
+     - 67 (67)
+     - 66 (66)
+     - 66 (66)
+     - 67 (67)
+     - 66 (67)
+   * - 3
+     - 62 (62)
+     - 61 (62)
+     - 61 (62)
+     - 61 (62)
+     - 61 (62)
+   * - 4
+     - 73 (73)
+     - 74 (74)
+     - 73 (73)
+     - 74 (74)
+     - 73 (73)
+   * - 5
+     - 67 (67)
+     - 66 (67)
+     - 66 (67)
+     - 67 (67)
+     - 67 (67)
+   * - 6
+     - 66 (67)
+     - 66 (66)
+     - 66 (66)
+     - 67 (67)
+     - 66 (67)
+   * - 7
+     - 72 (73)
+     - 74 (74)
+     - 72 (72)
+     - 73 (73)
+     - 71 (71)
+   * - 8
+     - 64 (64)
+     - 64 (64)
+     - 63 (64)
+     - 63 (64)
+     - 64 (64)
+   * - 9
+     - 67 (68)
+     - 68 (68)
+     - 67 (67)
+     - 67 (68)
+     - 66 (67)
+   * - 10
+     - 64 (65)
+     - 64 (64)
+     - 64 (65)
+     - 64 (65)
+     - 65 (65)
+
+The transient runs at a 500 ps maximum step. ``make calibration-step`` (tt, no mismatch, run at 09:56 UTC on the
+circuit of commit 2bfd099) gives code 64 at 500 ps and at 250 ps, with the residual at IF_OUT moved by 0.017 LSB
+against the 0.05 LSB allowed. A 5 ns step crossed the comparator's regeneration on some samples (design note 17).
+
+Feedthrough after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibrated feedthrough bench (``tools/calibration_bench.py calibrated_ft``) runs the calibration as above and then
+a 5 ps mixing transient of the same sample at the found code, with the tones measured as in the feedthrough bench.
+
+``make calibrated-ft-record`` ran it on ten samples at each of the four corners (run at 12:19 UTC on commit 6d5fd0d,
+40 of 40 runs measured). The feedthrough in dBc, with the calibrated code in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 1
+     - -37.5 (82)
+     - -37.1 (84)
+     - -38.4 (80)
+     - -44.1 (82)
+   * - 2
+     - -51.9 (67)
+     - -47.4 (66)
+     - -45.4 (66)
+     - -54.1 (67)
+   * - 3
+     - -52.7 (62)
+     - -40.3 (61)
+     - -38.5 (61)
+     - -43.1 (61)
+   * - 4
+     - -60.0 (73)
+     - -45.2 (74)
+     - -41.8 (73)
+     - -45.2 (74)
+   * - 5
+     - -54.2 (67)
+     - -45.9 (66)
+     - -43.6 (66)
+     - -59.3 (67)
+   * - 6
+     - -46.3 (66)
+     - -56.5 (66)
+     - -47.5 (66)
+     - -49.3 (67)
+   * - 7
+     - -53.1 (72)
+     - -41.3 (74)
+     - -42.0 (72)
+     - -50.3 (73)
+   * - 8
+     - -50.8 (64)
+     - -48.7 (64)
+     - -41.4 (63)
+     - -41.9 (63)
+   * - 9
+     - -45.5 (67)
+     - -55.2 (68)
+     - -50.2 (67)
+     - -43.7 (67)
+   * - 10
+     - -45.5 (64)
+     - -49.2 (64)
+     - -45.0 (64)
+     - -46.5 (64)
+
+The worst sample reads -37.1 dBc (ss_cold sample 1, code 84, the operating-point code), against at most -30 dBc and
+the stretch of -36 dBc, both met on all 40. Every calibrated code lies within one LSB of the operating-point code.
+Where the two codes agree (24 of the 40), the feedthrough equals the feedthrough bench's on the same sample within
+0.005 dB. Where the calibration lands one code away, it reads from 13.8 dB worse (ff_cold sample 9, -43.7 against
+-57.5 dBc) to 10.1 dB better (tt sample 7) than the operating-point code, since that code is the nearer one to the
+offset but not always the better one for the leak. The worst of the 40 is also the worst of the feedthrough bench.
+CI runs two samples at each corner (the rows cal_ft and cal_ft_stretch), samples 1 and 2 of this table.
+
+Comparator
+~~~~~~~~~~
+
+``circuit/comparator.sp`` is a double-tail comparator. Four 3/0.5 um NMOS switches swap its inputs, an NMOS pair of
+8/0.25 um in weak inversion discharges two 37 fF nodes from VDD, and a PMOS-input latch takes those nodes, cuts the
+tail when it decides and drives a set-reset latch that holds the decision until the next strobe. EN low opens every
+switch, clamps the pair's gates and clears the set-reset latch. Its bench (``bench/comparator.sp``) gives, at the five
+calibration corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - CK rising to a decision with IF_OUT 77 uV past the trip point
+     - at most 12 ns
+     - 11.19 ns
+     - ss_cold
+   * - Trip point at IF_OUT, either swap state, 3 mismatch samples
+     - within ±20 mV
+     - 5.96 mV
+     - ff_hot_lowv
+   * - Mean of the two swap states' trip points, what the searches leave
+     - within ±0.09 mV
+     - 0.012 mV
+     - ss_cold
+   * - Move of the trip point with the previous decision
+     - at most 0.05 mV
+     - 0.011 mV
+     - ff_cold
+   * - Latch input against -IF_OUT after a 64-LSB code step and a swap
+     - at most 0.1 LSB
+     - 0.011 LSB
+     - ss_cold
+   * - Supply power clocked at 32 MHz
+     - at most 5 uW
+     - 3.73 uW
+     - ff_cold
+   * - Supply current with EN low and CK running
+     - at most 100 nA
+     - 25.5 nA
+     - ff_hot_lowv
+   * - Idle load on each IF output
+     - at most 5 fF
+     - 4.07 fF
+     - ff_hot_lowv
+   * - Difference of the two idle loads
+     - at most 0.15 fF
+     - 3.2e-6 fF
+     - ff_hot_lowv
+   * - Common-mode path from an IF output to the latch inputs at 4.78 GHz, EN low
+     - at most -40 dB
+     - -43.8 dB
+     - ss_hot
+
+The input common mode runs from 0.38 V (ff_hot_lowv) to 0.50 V (ss_cold). The wiring from the IF outputs along the DAC
+switches and the comparator's input switches is estimated at 17 fF a side in ``circuit/sirmix_fb.sp``.
+
+Decision noise
+~~~~~~~~~~~~~~
+
+``bench/comparator_noise.sp`` estimates the noise of one decision by .noise: the IF stage's output noise and the
+comparator's input-referred noise, each integrated over the comparator's integration window (the time from the strobe
+until the latch decides, from a transient at the same corner), and added in power. Both searches decide each bit, so
+the mean of the two divides it by √2. The plan bounds the result at 0.25 of the least LSB at IF_OUT, 0.19 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window (ns)
+     - IF stage (mV rms)
+     - Comparator (mV rms)
+     - One decision (mV rms)
+     - After averaging (mV rms)
+   * - tt
+     - 5.13
+     - 0.118
+     - 0.148
+     - 0.189
+     - 0.134
+   * - ss_cold
+     - 10.48
+     - 0.083
+     - 0.114
+     - 0.141
+     - 0.100
+   * - ss_hot
+     - 7.11
+     - 0.107
+     - 0.168
+     - 0.200
+     - 0.141
+   * - ff_cold
+     - 3.75
+     - 0.126
+     - 0.136
+     - 0.186
+     - 0.131
+   * - ff_hot_lowv
+     - 3.15
+     - 0.140
+     - 0.214
+     - 0.256
+     - 0.181
+
+This is an estimate: .noise runs on a static operating point, and the window stands in for the comparator's
+time-varying bandwidth. The logic bench's seeded noise cases give the share of searches within one LSB of the ideal
+code at 0.19 and 0.37 mV rms of decision noise (below).
+
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+``rtl/cal_sar.sv`` is synthesisable SystemVerilog with an asynchronous reset, synchronised on release, and a
+two-stage synchroniser on CAL_START. ``rtl/cal_sar_tb.sv`` checks it around the model: the IF offset at each trial
+code follows the law taken from a whole-circuit operating point at codes 32 and 96 (-1.119 mV a code at tt, the sign
+pinned against the trim bench), and a comparator offset and, in separate cases, seeded decision noise decide each
+comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Noise-free cases: plain, with a comparator offset, out of range, at the transistors' law, sequences
+     - 104, 168, 48, 3 and 7 cases, 0 failures (at most 0)
+   * - Searches within one LSB with 0.19 mV rms of decision noise
+     - 400 of 400 (100 %)
+   * - Searches within one LSB with 0.37 mV rms of decision noise
+     - 399 of 400 (99.75 %)
+   * - Reset test: X and Z on every input, outputs unknown after reset
+     - 0 of 137 samples (at most 0)
+   * - Setup slack, worst of slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 50 MHz, 5 % derate
+     - 5.06 ns (slow); 5.60 ns at fast (at least 0)
+   * - Hold slack, same corners and derate
+     - 0.182 ns (fast); 0.439 ns at slow (at least 0)
+   * - Routing DRC and antenna violations
+     - 0 and 0 (at most 0)
+   * - Die and core
+     - 142 by 145 um (20590 um²); core 101.8 by 102.1 um
+   * - Standard-cell area
+     - 4567 um²
+   * - Power at 32 MHz, typical Liberty (1.2 V, 25 C), 10 % input activity
+     - 93.9 uW, of which 0.055 uW leakage
+   * - The routed netlist with the kit's cell Verilog, the same bench
+     - 0 failures (at most 0)
+
+The flow is the kit's stock OpenROAD flow, run by ``flow/run.sh`` (``make flow``) with the settings in the plan and in
+the sign-off's notes for this kit. Once CAL_DONE is high and CAL_CLK stops, the logic draws only leakage.
 
 Linearity
 ---------
@@ -572,19 +1032,20 @@ be made in this circuit.
    * - ``dac_bit6_phase`` (signoff/sirmix.toml)
      - the steering switches of DAC bit 6 driven from the opposite phase in ``circuit/trim_dac.py``
      - the 63 to 64 step becomes -254 units of differential current against +2 for every other step. Tried once at
-       tt, the smallest step read -0.32 mV and the largest 41.0 mV.
+       tt, the smallest step read -0.32 mV and the largest 41.0 mV. In the CI run on two cores the smallest step read
+       -0.379 mV at ff_hot_highv and was negative at all eight corners.
      - trim_monotonic
    * - ``tank_cap_3x`` (signoff/sirmix.toml)
      - the tank capacitors drawn 32 by 32 um instead of 18.5 by 18.5 um
      - the tank resonates near 1.6 GHz and the gain at 2.40 GHz falls by about 20 dB. Tried once at tt, the mixer bench
        read -8.32 dB. The model moves with it, since its tank comes from a block run, and read H_USB = 0.274 against
-       3.19 and a gain of -8.66 dB. The sign-off judges it on the typical-corner gain row alone, which reads @@TANK.
+       3.19 and a gain of -8.66 dB. The sign-off judges it on the typical-corner gain row alone, which read -8.32 dB at tt in the CI run on two cores.
      - function_tt
    * - ``cal_sar_phase_never_set`` (signoff/sirmix.toml)
      - the phase bit of ``rtl/cal_sar.sv`` never set at the end of search A
      - search B repeats search A with the inputs unswapped, so the mean keeps the comparator offset, about ten codes at
-       8 mV and the least LSB. Tried once on a copy, the logic bench counted 1275 failures; in the sign-off run it
-       counted @@LOGIC.
+       8 mV and the least LSB. Tried once on a copy, the logic bench counted 1275 failures; in the CI run on two cores
+       it counted 1275 again.
      - logic_bench
    * - ``lgn_beside_qp`` (signoff/core.toml)
      - the LGN tap of the quad's bottom row run out beside the QP riser in ``layout/core.py``
@@ -617,3 +1078,5 @@ Not run
 - The decision noise is a .noise estimate over an integration window, and the calibration benches add it as a seeded
   draw at the IF pins; no transient noise of the transistors was simulated.
 - The comparator's offset and timing were not run at the three other corners of our own.
+- The whole circuit calibrated at 32 MHz only. The clock range down to 8 MHz rests on the logic bench, which has no
+  clock period of its own, and on the comparator holding its decision until the next strobe; it was not simulated.

@@ -331,7 +331,7 @@ as the sign-off runs its own decks, and a singular-matrix warning is found anywh
 
 The plan costed the calibration benches alone, at 3,000 CPU-s, against a CI of 956 s on 8 cores and 3,167 s on two.
 The first CI with the calibration built (commit 2bfd099, 8 cores) spent 2,324 s in the sign-off's spec check alone,
-about 18,400 CPU-s summed over its run folders, of which the two calibration benches took 4,350. The rest came from
+about 18,400 s of one-thread run time summed over its run folders, of which the two calibration benches took 4,350. The rest came from
 the benches of the first release, each of which now simulates the comparator (64 devices, idle) and the DAC's muxes
 (30 devices) beside the 188 of the first release. Measured one run at a time on the tt decks of that CI run:
 

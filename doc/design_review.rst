@@ -171,8 +171,9 @@ figures.
        comparator's regeneration on some samples (design note 17). Halving it to 250 ps kept code 64 at tt and moved
        the residual by 0.017 LSB against 0.05 LSB (``make calibration-step``). The feedthrough at the found code is a
        second ngspice run of the same sample at 5 ps, on two samples at each of the four corners in CI, the fewest the
-       sign-off takes, and ten by ``make calibrated-ft-record``. The two add @@CPU CPU-s to CI, over the 3,000 allowed,
-       and the item stands in the pending list.
+       sign-off takes, and ten by ``make calibrated-ft-record``. The two add 3,553 CPU-s to CI (2,247 for the 50
+       calibration runs and 1,306 for the 8 feedthrough runs, CI run on two cores), over the 3,000 allowed, and the
+       item stands in the pending list with the CI time on two cores (design note 19).
      - CI time on 8 and on 2 cores (README), ``make calibration-step``, ``make calibrated-ft-record``
    * - R26
      - With the TRIM mux inside the logic, unknown CAL_SEL and TRIM make all seven DAC bits and CAL_CODE unknown in the

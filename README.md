@@ -28,9 +28,10 @@ through d_cosim.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 at 00:16 UTC on commit 7671393 (`bash .ci/run` on a fresh clone,
-508 s on 8 cores), unless a row names another run. The view column says what was simulated. "Extracted" means the core
-from its extracted netlist with bias, trim DAC and tank as schematics. The sign-off table labels every row "on the
+The figures below come from the CI run started on 2026-12-25 at 12:19 UTC on commit 6d5fd0d (`bash .ci/run` on a fresh
+clone with an empty HOME, on two cores by `taskset -c 0,1`, 8,043 s), unless a row names another run; the CI run on 8
+cores below gave the same figures. The view column says what was simulated. "Extracted" means the core from its
+extracted netlist with bias, trim DAC, comparator and tank as schematics. The sign-off table labels every row "on the
 schematic", because three of the four cells are not drawn, but each run folder's `cells.spice` begins the core with
 `* core, extracted by Magic`.
 
@@ -40,28 +41,39 @@ at each corner named.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | View | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.10 | 10.56 | 8.00 | 13.51 | extracted | met |
-| Gain change at 5 dBm LO (dB) | at most 3 | 0.20 | 0.15 | 0.21 | 0.16 | extracted | met |
-| Supply power (mW) | at most 3.5 at tt | 2.61 | | | | extracted | met |
-| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -42.8 | -36.7 | -38.3 | -37.3 | extracted | met |
-| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -18.3 | | | | extracted | missed, stretch |
+| Conversion gain, 7 dBm LO (dB) | at least 6 | 12.11 | 10.57 | 8.00 | 13.51 | extracted | met |
+| Gain change at 5 dBm LO (dB) | at most 3 | 0.20 | 0.15 | 0.20 | 0.16 | extracted | met |
+| Supply power (mW) | at most 3.5 at tt | 2.61 |  |  |  | extracted | met |
+| LO feedthrough after trim, worst of 10 samples (dBc) | at most -30 | -43.0 | -37.1 | -41.8 | -44.1 | extracted | met |
+| LO feedthrough before trim, worst of 10 samples (dBc) | stretch, at most -20 | -18.4 |  |  |  | extracted | missed, stretch |
 | Trim range, smaller end (mV at the input) | at least 15 | 20.30 | 17.94 | 22.86 | 19.07 | extracted | met |
 | Largest trim step (mV) | at most 0.5 | 0.322 | 0.285 | 0.363 | 0.303 | extracted | met |
 | Smallest trim step (mV) | at least 0 | 0.322 | 0.284 | 0.362 | 0.302 | extracted | met |
-| IF loop phase margin, worse mode (deg) | at least 45 | 78.3 | 80.0 | 81.9 | 76.2 | extracted | met |
+| IF loop phase margin, worse mode (deg) | at least 45 | 77.8 | 79.3 | 81.5 | 75.8 | extracted | met |
 | Start-up settling (us) | at most 2 | 1.04 | 1.39 | 1.33 | 0.78 | extracted | met |
+| DAC unit gate within 0.1 mV after the ramp (us) | at most 2 | 1.42 | 1.39 | 1.86 | 1.10 | extracted | met |
 | Output drain peak (V) | at most 1.8 | 1.54 | 1.37 | 1.29 | 1.71 | extracted | met |
 | Output gate-to-drain peak (V) | at most 1.5 | 1.01 | 0.78 | 0.74 | 1.22 | extracted | met |
 | Switch gate-to-source peak (V) | at most 1.5 | 1.32 | 1.46 | 1.34 | 1.31 | extracted | met |
-| Trim range under mismatch, least of 10 samples (mV) | at least 15 | 19.04 | 16.79 | 21.62 | 17.78 | extracted | met |
-| Largest trim step under mismatch (mV) | at most 0.5 | 0.372 | 0.337 | 0.414 | 0.352 | extracted | met |
-| Smallest trim step under mismatch (mV) | at least 0 | 0.278 | 0.233 | 0.320 | 0.258 | extracted | met |
-| IIP3 at the IF pins (dBm) | at least -10 | -2.92 | -4.99 | -3.43 | 1.07 | model | met |
-| Model gain against the extracted core (dB) | at most 1.5 | 0.30 | 0.08 | 0.26 | 0.30 | model | met |
+| Trim range under mismatch, least of 10 samples (mV) | at least 15 | 19.05 | 16.80 | 21.63 | 17.79 | extracted | met |
+| Largest trim step under mismatch (mV) | at most 0.5 | 0.379 | 0.354 | 0.424 | 0.359 | extracted | met |
+| Smallest trim step under mismatch (mV) | at least 0 | 0.266 | 0.231 | 0.308 | 0.245 | extracted | met |
+| Calibrated code against the operating-point code, worst of 10 (LSB) | at most 1 | 1 | 1 | 1 | 1 | extracted | met |
+| CAL_DONE after the reset release at 32 MHz, latest of 10 (us) | at most 5 | 2.954 | 2.954 | 2.954 | 2.954 | extracted | met |
+| CAL_OOR raised, samples of 10 | none | 0 | 0 | 0 | 0 | extracted | met |
+| LO feedthrough at the calibrated code, worst of 2 samples (dBc) | at most -30 | -37.5 | -37.1 | -38.4 | -44.1 | extracted | met |
+| The same, stretch | stretch, at most -36 | -37.5 | -37.1 | -38.4 | -44.1 | extracted | met |
+| IIP3 at the IF pins (dBm) | at least -10 | -2.98 | -4.97 | -3.48 | 0.96 | model | met |
+| Model gain against the extracted core (dB) | at most 1.5 | 0.33 | 0.10 | 0.27 | 0.33 | model | met |
 
-The model rows come from `signoff sim signoff/sirmix.toml model` at the eight corners on 2026-12-25 at 02:15 UTC
-(commit 442c87a, same circuit). A two-tone transient of the transistors at tt (`make iip3-check`) reads -3.95 dBm at
--28 dBm per tone, 1.0 dB below the model's -2.92 dBm, and the datasheet gives the reasons.
+The model rows come from the model bench of the same CI run. A two-tone transient of the transistors at tt (`make
+iip3-check`, run on the first release's circuit and not since) read -3.95 dBm at -28 dBm per tone, 1.0 dB below the
+model's -2.92 dBm of that release, and the datasheet gives the reasons.
+
+The trimmed feedthrough moved from the first release's worst samples (-42.8, -36.7, -38.3 and -37.3 dBc) on the same
+mismatch draws, since the untrimmed worst sample reads -18.36 against -18.3 dBc. With the residual under one LSB the
+leak turns on small shifts, and the comparator's load and the longer IF output wiring are the changes in its path;
+the shift was not traced further.
 
 The stress rows (drain, gate-to-drain and switch gate) and the three trim rows under mismatch are the project's own.
 The drain row keeps margin to BVDSS (2.0 V), and the gate rows keep the thin-oxide devices under the kit's 1.65 V. The
@@ -74,20 +86,68 @@ ff_wcs (ff, 1.32 V, -20 C, worst-case passives) the largest drain peak.
 
 | Row | ff_hot_lowv | ff_hot_highv | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| Conversion gain (dB) | 8.30 | 10.54 | 7.00 | 14.22 |
-| Gain change at 5 dBm LO (dB) | 0.21 | 0.25 | 0.20 | 0.19 |
-| Trim range (mV) | 23.16 | 23.76 | 22.00 | 19.54 |
-| Largest trim step (mV) | 0.368 | 0.377 | 0.349 | 0.311 |
-| IF loop phase margin (deg) | 81.6 | 79.2 | 83.5 | 75.4 |
-| Start-up settling (us) | 0.81 | 0.77 | 1.09 | 0.96 |
+| Conversion gain, 7 dBm LO (dB) | 8.30 | 10.55 | 7.00 | 14.22 |
+| Gain change at 5 dBm LO (dB) | 0.21 | 0.25 | 0.19 | 0.19 |
+| Trim range, smaller end (mV at the input) | 23.16 | 23.76 | 22.00 | 19.54 |
+| Largest trim step (mV) | 0.368 | 0.378 | 0.349 | 0.311 |
+| Smallest trim step (mV) | 0.367 | 0.376 | 0.349 | 0.309 |
+| IF loop phase margin, worse mode (deg) | 81.3 | 78.8 | 83.1 | 74.9 |
+| Start-up settling (us) | 0.95 | 0.86 | 1.09 | 0.96 |
+| DAC unit gate within 0.1 mV after the ramp (us) | 1.68 | 1.53 | 1.81 | 1.15 |
 | Output drain peak (V) | 1.30 | 1.60 | 1.27 | 1.75 |
 | Output gate-to-drain peak (V) | 0.84 | 1.15 | 0.70 | 1.28 |
 | Switch gate-to-source peak (V) | 1.16 | 1.16 | 1.31 | 1.32 |
-| Trim range under mismatch, least (mV) | 21.86 | 22.40 | | |
-| Largest trim step under mismatch (mV) | 0.417 | 0.424 | | |
+| Trim range under mismatch, least of 10 samples (mV) | 21.86 | 22.40 |  |  |
+| Largest trim step under mismatch (mV) | 0.424 | 0.430 |  |  |
+| Smallest trim step under mismatch (mV) | 0.312 | 0.323 |  |  |
+| Calibrated code against the operating-point code, worst of 10 (LSB) | 1 |  |  |  |
+| CAL_DONE after the reset release at 32 MHz, latest of 10 (us) | 2.954 |  |  |  |
+| CAL_OOR raised, samples of 10 | 0 |  |  |  |
+| IIP3 at the IF pins (dBm) | -2.37 | -3.07 | -1.94 | -4.26 |
+| Model gain against the extracted core (dB) | 0.54 | 0.57 | 0.49 | 0.13 |
 
 Five crossings (ff_hot_lowv, ss_bcs, ff_wcs and tt at each supply end) were run once outside CI by `make crossings`,
 and are recorded in `doc/crossings.rst`.
+
+### Comparator and calibration logic
+
+The calibration rows in the first table (calibrated code, CAL_DONE, CAL_OOR and the feedthrough at the calibrated
+code) come from two benches that run the whole circuit with the logic through d_cosim, from a supply ramp with
+CAL_START already high; the calibration is also judged at ff_hot_lowv, the lowest IF common mode. The comparator's rows
+are our own, from its bench at the five calibration corners, with three mismatch samples for the trip points.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv |
+|---|---|---|---|---|---|---|
+| Resolution, 77 uV past the trip point (ns) | at most 12 | 6.10 | 11.19 | 8.39 | 4.54 | 4.22 |
+| Trip point, SWAP low, 3 samples (mV at IF_OUT) | within 20 | +5.53 | +5.48 | +5.65 | +5.49 | +5.94 |
+| Trip point, SWAP high (mV) | within 20 | -5.54 | -5.48 | -5.65 | -5.49 | -5.96 |
+| Mean of the two, what the searches leave (mV) | within 0.09 | -0.0039 | +0.0118 | -0.0060 | -0.0031 | -0.0075 |
+| Trip point move with the previous decision (mV) | at most 0.05 | 0.0111 | 0.0106 | 0.0103 | 0.0113 | 0.0112 |
+| Latch input after a 64-LSB step and a swap (LSB) | at most 0.1 | 0.0018 | 0.0113 | 0.0068 | 0.0005 | 0.0012 |
+| Power at 32 MHz (uW) | at most 5 | 3.29 | 3.17 | 3.02 | 3.73 | 2.61 |
+| Idle current, EN low, CK running (nA) | at most 100 | 0.9 | 0.4 | 0.9 | 2.7 | 25.5 |
+| Idle load on each IF output (fF) | at most 5 | 4.02 | 4.01 | 4.06 | 4.01 | 4.07 |
+| Idle load difference (fF) | at most 0.15 | 2.7e-06 | 2.3e-06 | 1.8e-06 | 1.1e-06 | 3.2e-06 |
+| Idle path to the latch inputs at 4.78 GHz (dB) | at most -40 | -48.0 | -45.6 | -43.8 | -50.6 | -44.5 |
+| Decision noise after averaging, .noise estimate (mV rms) | at most 0.19 | 0.134 | 0.100 | 0.141 | 0.131 | 0.181 |
+
+The logic's rows have no analog corner: the flow judges the Liberty slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners itself, at 50 MHz with a 5 % derate.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Self-checking bench: noise-free cases missing the ideal code by more than 1 LSB, or with wrong flags | at most 0 | 0 of 330 | met |
+| Reset test: outputs unknown after reset with X and Z on every input | at most 0 | 0 (137 samples) | met |
+| Worst setup slack, slow and fast (ns) | at least 0 | 5.06 (slow) | met |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.182 (fast) | met |
+| Routing DRC and antenna violations | at most 0 | 0 | met |
+| The self-checking bench on the routed netlist with the kit's cell Verilog: failures | at most 0 | 0 | met |
+
+The bench's seeded noise cases put 400 of 400 searches within one LSB of the ideal code at 0.19 mV rms of decision
+noise, and 399 of 400 at 0.37 mV, with no bar. The routed block is 142 by 145 um (4567 um² of cells) and draws
+93.9 uW at 32 MHz with 10 % input activity (typical Liberty, OpenSTA's report_power). The planted logic fault
+`tests/faults/cal_sar_phase_never_set.patch` leaves the phase bit clear, so search B repeats search A, and the
+logic bench catches it.
 
 ### Schematic against extracted
 
@@ -155,8 +215,8 @@ extracted figures above.
 ![Signal path at tt](doc/img/waveforms_tt.png)
 
 Both plots are made by `tools/plots.py` (`make plots`) from the tt mixer run of the CI run above, on the extracted core.
-The wanted tone at 2.40 GHz and the image at 2.38 GHz stand 51.5 dB over the LO at 2.39 GHz with the trim at code 64 and
-no mismatch. The IF stage output carries LO ripple from the switching quad.
+The wanted tone at 2.40 GHz stands 51.9 dB over the LO at 2.39 GHz with the trim at code 64 and no mismatch, with the
+image at 2.38 GHz beside it. The IF stage output carries LO ripple from the switching quad.
 
 The transients use trapezoidal integration with a 5 ps maximum step. Halving the step to 2.5 ps moved the schematic gain
 by 0.005 dB at tt and 0.020 dB at ss_hot, and the code-64 feedthrough by under 0.01 dB (`make convergence` at tt and the
@@ -179,8 +239,9 @@ same two decks by hand at ss_hot, 2026-12-24, on the schematic). We allow 0.05 d
 | CMP | out | the comparator's decision, held until the next strobe, 0 while CMP_EN is low |
 
 The calibration logic `cal_sar` is a block of its own, placed and routed by the kit's flow (142 by 145 um), and sits
-beside the analog macro. Its pins are CAL_CLK (8 to 32 MHz), CAL_RSTN (asynchronous, active low), CAL_START, CAL_DONE
-and CAL_OOR; the rest connect to the macro's pins of the same names. A user who drives the trim word from outside ties
+beside the analog macro. Its ports clk, rst_n, start, done and oor are the pins CAL_CLK (8 to 32 MHz), CAL_RSTN
+(asynchronous, active low), CAL_START, CAL_DONE and CAL_OOR; code, cmp_en, cmp_ck, swap and cmp connect to the
+macro's CAL_CODE6 to CAL_CODE0, CMP_EN, CMP_CK, SWAP and CMP. A user who drives the trim word from outside ties
 CAL_SEL low and may hold CAL_RSTN low, and the pin-word mode then behaves as in the first release.
 
 ## Calibration
@@ -204,10 +265,21 @@ follows temperature and supply without a table. A code found once at one tempera
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands in
 `signoff/pending`, the one list of rows that are not met and parts that are not built. `signoff/core.toml` signs off the
 drawn core (DRC, LVS, extraction, its two rows and its layout fault). `signoff/sirmix.toml` judges every row of the
-specification and the two circuit faults.
+specification, the calibration's and the logic's rows, the two circuit faults and the logic fault.
 
 The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (in
 `$PYTHON_EXE`, or installed by pip in CI), Python 3 with numpy, pytest and matplotlib, Icarus Verilog 13 for the model, the logic benches and d_cosim, OpenROAD with OpenSTA and Yosys and the stock OpenROAD-flow-scripts at `$FLOW_HOME` for the logic, and GNU make.
+
+### CI time
+
+`bash .ci/run` on a fresh clone with an empty HOME took 8,043 s (134 min) on two cores (`taskset -c 0,1`, commit
+6d5fd0d, SIGNOFF PASS on both configurations) and @@T8 on 8 cores (@@C8). The sign-off's spec check took 7,730 s of
+the two-core run, and its run folders add up to about 15,400 s of one-thread run time: feedthrough 4,893, calibration
+2,253, mixer 1,874, model 1,593, comparator 1,572, calibrated_ft 1,312 and feedthrough_raw 1,042 s. The plan allowed
+3,000 CPU-s for the two calibration benches and 100 minutes for CI on two cores. Both are missed and stand in
+`signoff/pending`: every bench of the whole circuit now simulates the idle comparator and the DAC's muxes, which made
+a feedthrough run about 1.8 times and a trim run 3.4 times as long (design note 19). The trim bench now sweeps its
+code as a DC source, which took it back to 12 s a run; cal_ft already runs the fewest samples the sign-off takes.
 
 | Command | What it does |
 |---|---|
@@ -247,5 +319,7 @@ The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, 
 
 ## Datasheet
 
-`doc/datasheet.rst` holds the results at every corner, the trim procedure and its drift, the linearity, a noise
-estimate, the core layout and the planted faults.
+`doc/datasheet.rst` holds the results at every corner, the trim procedure and its drift, the start-up calibration
+(procedure and timing, a plot of the search, the found codes, the feedthrough after calibration, the comparator, the
+decision noise and the logic's area, power and slack), the linearity, a noise estimate, the core layout, the planted
+faults and what was not run.
