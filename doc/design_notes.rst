@@ -214,7 +214,8 @@ time points, 5 ms each. Three things added up.
 - The decision noise was a white source held for 1 ns, with a breakpoint every nanosecond. It is now one draw a clock,
   held from 2 ns after each rising edge, so each strobe sees one independent sample.
 
-The run now takes about 30 CPU-s at tt (9,100 points), with a 5 ns maximum step.
+The run then took about 30 CPU-s at tt (9,100 points), with a 5 ns maximum step. At the 500 ps step of design note 17
+it takes about 45 CPU-s.
 
 14. The co-simulation runs once in a process
 --------------------------------------------
@@ -222,14 +223,17 @@ The run now takes about 30 CPU-s at tt (9,100 points), with a 5 ns maximum step.
 The first calibration bench found its reference code from operating points after the transient, as the feedthrough
 bench does. Icarus then refused to start again ("This VVP simulation has already run and can not be reused"), and the
 d_cosim instance reported mismatched port counts and drove 0 on every output. An operating point before the transient
-used up the simulation the same way. The reference code is now taken in the same transient, after CAL_DONE, with
-CAL_SEL low and the TRIM pins at codes 32 and 96. The calibrated feedthrough bench runs the calibration and the 5 ps
-mixing transient as two ngspice runs of one mismatch sample, and fails unless the IF offsets at codes 32 and 96 of the
-two runs agree within 0.1 LSB.
+used up the simulation the same way. The reference code was then taken in the same transient, after CAL_DONE, with
+CAL_SEL low and the TRIM pins at codes 32 and 96. Its first windows were 100 ns long and read 0.14 LSB away from the
+operating points at tt, since a step of 33 codes kicks the DAC's unit gate line, which then settles with a time
+constant near 120 ns; 600 ns windows brought that to 0.003 LSB.
 
-The first reference windows were 100 ns long and read 0.14 LSB away from the operating points at tt. A step of 33
-codes kicks the DAC's unit gate line, which then settles with a time constant near 120 ns. The windows are now 600 ns,
-averaged over their last 100 ns, and the two runs agree within 0.003 LSB at tt.
+Both calibration benches now run two ngspice runs of one mismatch sample instead (``tools/calibration_bench.py``).
+The first is the calibration transient, which ends with the offset left at the found code, read over two clocks after
+CAL_DONE with the noise off. The second takes the operating points at codes 32 and 96 and at the found code through
+the TRIM pins, as the feedthrough bench does, and the calibrated feedthrough bench adds the 5 ps mixing transient to
+it. The bench fails unless the two runs agree on the offset at the found code within 0.1 LSB; in the 50 runs of CI
+they agreed within 0.025 LSB.
 
 15. Calibration logic, first cuts
 ---------------------------------
@@ -335,12 +339,14 @@ about 18,400 s of one-thread run time summed over its run folders, of which the 
 the benches of the first release, each of which now simulates the comparator (64 devices, idle) and the DAC's muxes
 (30 devices) beside the 188 of the first release. Measured one run at a time on the tt decks of that CI run:
 
-=========================================  ===========  =====================  ============================
-Run                                        As built     Without the comparator  First release's DAC as well
-=========================================  ===========  =====================  ============================
-feedthrough, tt sample 1 (CPU-s)           149          95 to 105              81
-trim, tt (CPU-s)                           41.2         12.0
-=========================================  ===========  =====================  ============================
+================================  ==========  ======================  ===========================
+Run                               As built    Without the comparator  First release's DAC as well
+================================  ==========  ======================  ===========================
+feedthrough, tt sample 1 (CPU-s)  149         95 to 105               81
+trim, tt (CPU-s)                  41.2        12.0
+================================  ==========  ======================  ===========================
+
+The feedthrough runs were timed three at a time on 8 cores, so the 95 to 105 spans two runs of the same deck.
 
 In the transients the idle devices cost their evaluation at every step (matrix load time 14.1 against 11.5 s over
 20 ns at the same 4,012 time points). In the trim bench every one of its 131 operating points went to gmin stepping
