@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration_bench  # noqa: E402
+import model_blocks  # noqa: E402
 from calibration_bench import InputError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "calibration_bench"
@@ -95,11 +96,11 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
 
 # LOGS
 def test_singular_matrix_that_gmin_stepping_completes_is_let_through():
-    assert "Data Rows" in calibration_bench.checked_log(CASES / "singular_recovered.log")
+    assert "Data Rows" in model_blocks.check_settled_log(CASES / "singular_recovered.log")
 
 
 @pytest.mark.parametrize("name, words", [("singular_failed.log", "singular matrix"), ("timestep.log", "Timestep too small"),
                                          ("absent.log", "absent.log")])
 def test_bad_log_fails(name, words):
     with pytest.raises(InputError, match=words):
-        calibration_bench.checked_log(CASES / name)
+        model_blocks.check_settled_log(CASES / name)

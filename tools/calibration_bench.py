@@ -79,16 +79,7 @@ def simulate(folder, name, text):
     log = Path(folder) / f"{name}.log"
     deck.write_text(text, encoding="ascii")
     model_blocks.run_ngspice(folder, deck, log)
-    return checked_log(log)
-
-
-def checked_log(path):
-    """The log's text through the model bench's check, and refused where an operating point converged only through
-    the transient fallback."""
-    text = model_blocks.check_log(path)
-    if "Transient op finished" in text:
-        raise InputError(f"{path}: an operating point converged only through the transient fallback")
-    return text
+    return model_blocks.check_settled_log(log)
 
 
 # FIGURES

@@ -77,9 +77,7 @@ def operating_point(folder, header, netlist):
 
 def differences(log):
     """IF_OUTP - IF_OUTN in volts at each trim code, from the operating-point log."""
-    text = model_blocks.check_log(log)
-    if "Transient op finished" in text:
-        raise InputError(f"{log}: an operating point converged only through the transient fallback")
+    text = model_blocks.check_settled_log(log)
     found = model_blocks.printed_values(text, tuple(f"diff_{code}" for code in TRIM_CODES), str(log))
     return {code: found[f"diff_{code}"] for code in TRIM_CODES}
 

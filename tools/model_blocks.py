@@ -238,6 +238,15 @@ def check_log(path):
     return text
 
 
+def check_settled_log(path):
+    """check_log, and refused where an operating point converged only through the transient fallback, which can
+    leave a node unsettled."""
+    text = check_log(path)
+    if "Transient op finished" in text:
+        raise InputError(f"{path}: an operating point converged only through the transient fallback")
+    return text
+
+
 def printed_values(text, names, source="log"):
     found = {}
     for line in text.splitlines():
