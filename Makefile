@@ -95,7 +95,7 @@ FT_CODES := 56,60,62,63,64,65,66,68,72
 IIP3_LEVELS := -28,-20
 IIP3_FINE_LEVEL := -28
 OFFSET_SAMPLES := 30
-.PHONY: trim-drift trim-curve ft-sweep iip3-check noise offset-spread
+.PHONY: trim-drift trim-curve ft-sweep ft-if-level iip3-check noise offset-spread
 
 STAMP = { date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git status --short circuit bench layout tools; } > $(1)/stamp.txt
 
@@ -117,6 +117,22 @@ ft-sweep: build/layout/core.gds
 	$(call STAMP,$(CHARACTERISE)/ft-sweep)
 	$(SIGNOFF) sim $(CHARACTERISATION) ft_sweep --corner tt --samples 0 --at code=$(FT_CODES) --out $(CHARACTERISE)/ft-sweep/run -j 3
 	$(PYTHON) tools/characterise.py ft-sweep $(CHARACTERISE)/ft-sweep --codes $(FT_CODES)
+
+# Samples 1 and 2 at ss_cold, two codes below to one above each operating-point code, with the IF at rest, at -26 dBm
+# and at -20 dBm. The sign-off takes no fewer than two samples.
+FT_IF_CORNER := ss_cold
+FT_IF_CODE_OFFSETS := -2,-1,0,1
+FT_IF_SCALES := 0,0.501,1
+
+ft-if-level: build/layout/core.gds
+	rm -rf $(CHARACTERISE)/ft-if-level && mkdir -p $(CHARACTERISE)/ft-if-level
+	$(call STAMP,$(CHARACTERISE)/ft-if-level)
+	$(SIGNOFF) sim $(CHARACTERISATION) ft_if_level --corner $(FT_IF_CORNER) --samples 2 --at code_offset=$(FT_IF_CODE_OFFSETS) \
+		--at if_scale=$(FT_IF_SCALES) --out $(CHARACTERISE)/ft-if-level/run -j 6
+	for sample in 1 2; do \
+	  $(PYTHON) tools/characterise.py ft-if-level $(CHARACTERISE)/ft-if-level --corner $(FT_IF_CORNER) --sample $$sample \
+	    --code-offsets=$(FT_IF_CODE_OFFSETS) --if-scales $(FT_IF_SCALES) | tee $(CHARACTERISE)/ft-if-level/sample_$$sample.txt || exit 1; \
+	done
 
 # The halved step runs at the lower level alone, where the third-order lines lie deepest.
 iip3-check: build/layout/core.gds

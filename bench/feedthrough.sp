@@ -3,6 +3,10 @@ Sirmix feedthrough bench: trim code search by operating point, then LO feedthrou
 
 .param vdd=1.2
 .param code=64
+.param code_offset=0
+.param if_scale=1
+.csparam code_offset_set={code_offset}
+.csparam if_scale_set={if_scale}
 
 * DEVICE
 XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0 cmp_en cmp_ck swap cmp sirmix
@@ -83,7 +87,7 @@ if abs(slope) le 0
   quit
 end
 let code = floor(32 - diff_32 / slope + 0.5)
-let code = max(0, min(127, code))
+let code = max(0, min(127, code + code_offset_set))
 
 * RESIDUAL AT THE CODE FOUND
 foreach bit 6 5 4 3 2 1 0
@@ -98,8 +102,13 @@ let residual_input_mv = residual_mv / dc_gain
 destroy $last
 
 * LO FEEDTHROUGH
+* The IF level and the code offset stay at 1 and 0 in the sign-off. The IF level record sets them.
+let if_sine = @vif[sin]
+let if_amplitude = if_sine[1] * if_scale_set
+let if_frequency = if_sine[2]
+alter @vif[sin] = [ 0 $&if_amplitude $&if_frequency ]
 tran 0.5p 130n 0 5p
-wrdata feedthrough.txt v(rfp) v(rfn)
+wrdata feedthrough.txt v(rfp) v(rfn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
 
 * MISMATCH HOLD
 * Repeat code 64 after the transient and void the run if its offset moved, since the search is only valid on one mismatch sample.
@@ -118,7 +127,8 @@ destroy $last
 print ft_repeat_uv
 if ft_repeat_uv le 1
   let code = code_found
-  print code residual_mv residual_input_mv dc_gain
+  let if_amplitude_mv = if_amplitude * 1e3
+  print code residual_mv residual_input_mv dc_gain if_amplitude_mv
 else
   echo Error: the mismatch sample changed: the IF offset at code 64 moved by more than 1 uV between the first and last operating points
 end

@@ -36,15 +36,14 @@ def netlist():
     for k in BITS:
         units = 2 ** k
         lines += [f"* BIT {k}",
-                  f"XMX{k}A TRIM{k} SELN M{k} VSS sg13_lv_nmos w=0.3u l=0.13u"
-                  + (" $ transmission gates, one gate load behind each" if k == 0 else ""),
-                  f"XMX{k}B TRIM{k} CAL_SEL M{k} VDD sg13_lv_pmos w=0.6u l=0.13u",
-                  f"XMX{k}C CAL_CODE{k} CAL_SEL M{k} VSS sg13_lv_nmos w=0.3u l=0.13u",
-                  f"XMX{k}D CAL_CODE{k} SELN M{k} VDD sg13_lv_pmos w=0.6u l=0.13u",
-                  f"XMI{k}A B{k}N M{k} VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
-                  f"XMI{k}B B{k}N M{k} VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
-                  f"XMI{k}C B{k} B{k}N VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
-                  f"XMI{k}D B{k} B{k}N VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
+                  f"XMX{k}A TRIM{k} SELN B{k} VSS sg13_lv_nmos w=0.3u l=0.13u"
+                  + (" $ transmission gates, which drive the OUTP switch themselves"
+                     if k == 0 else ""),
+                  f"XMX{k}B TRIM{k} CAL_SEL B{k} VDD sg13_lv_pmos w=0.6u l=0.13u",
+                  f"XMX{k}C CAL_CODE{k} CAL_SEL B{k} VSS sg13_lv_nmos w=0.3u l=0.13u",
+                  f"XMX{k}D CAL_CODE{k} SELN B{k} VDD sg13_lv_pmos w=0.6u l=0.13u",
+                  f"XMI{k}A B{k}N B{k} VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
+                  f"XMI{k}B B{k}N B{k} VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
                   f"XMS{k} S{k} UG VSS VSS sg13_lv_nmos {unit(units)}"
                   + (" $ 18 um2 unit for 0.75 % current sigma" if k == 0 else ""),
                   f"XMP{k} OUTP B{k} S{k} VSS sg13_lv_nmos w={SWITCH_WIDTH_UM * units:g}u l=0.13u ng={units}"

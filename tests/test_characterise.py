@@ -254,6 +254,69 @@ def test_ft_sweep_refuses_a_missing_offset(tmp_path, capsys):
     refused(["ft-sweep", tmp_path, "--codes", "64"], capsys, "no figure offset_input_mv")
 
 
+# FEEDTHROUGH AGAINST IF LEVEL
+
+SS_COLD_TITLE = "* run at ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs"
+
+
+def make_if_level(out, code, scale, leak, dc, sample=1, static=0.01):
+    name = f"ss_cold_code_offset_{code - 84:.1f}_if_scale_{scale:.1f}_sample_{sample}"
+    folder = make_run(out / "run/spec/ft_if_level" / name, sample=sample, title=SS_COLD_TITLE, temp=-20)
+    (folder / "run.log").write_text(f"code = {code:.6e}\nresidual_mv = {static:.6e}\n"
+                                    f"if_amplitude_mv = {89.4 * scale:.6e}\n")
+    time = np.arange(0, 131e-9, 2.5e-12)
+    rf = 0.3 * scale * np.cos(2 * np.pi * 2.40e9 * time) + leak * np.cos(2 * np.pi * 2.39e9 * time + 1.0)
+    if_out = dc + 0.05 * scale * np.sin(2 * np.pi * 10e6 * time)
+    columns = [time, 1.2 + rf / 2, 1.2 - rf / 2, 0.6 + if_out / 2, 0.6 - if_out / 2]
+    np.savetxt(folder / "feedthrough.txt", np.column_stack(columns), fmt="%.12e", comments="",
+               header="time v(rfp) v(rfn) v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)")
+
+
+def if_level_runs(out):
+    make_if_level(out, 84, 1.0, 0.003, -0.9e-3)
+    make_if_level(out, 84, 0.0, 0.0003, 0.2e-3)
+    make_if_level(out, 83, 1.0, 0.03, -0.1e-3)
+    make_if_level(out, 83, 0.0, 0.0003, 1.0e-3)
+
+
+def test_ft_if_level_table(tmp_path, capsys):
+    if_level_runs(tmp_path)
+    argv = ["ft-if-level", str(tmp_path), "--corner", "ss_cold", "--sample", "1", "--code-offsets=-1,0",
+            "--if-scales", "0,1"]
+    assert characterise.main(argv) == 0
+    rows = read_csv(tmp_path / "ft_if_level.csv")
+    assert rows[0] == ["code", "if_dbm", "if_out_dc_rest_mv", "if_out_dc_mv", "leak_mv", "ft_dbc"]
+    rest_83, rest_84, full_83, full_84 = rows[1:]
+    assert rest_83[:2] == ["83", "rest"] and full_84[:2] == ["84", "-20.0"]
+    assert float(full_84[5]) == pytest.approx(-40, abs=0.02)
+    assert float(full_83[5]) == pytest.approx(-20, abs=0.02)
+    assert float(rest_84[5]) == pytest.approx(-60, abs=0.02)
+    assert float(full_84[3]) == pytest.approx(-0.9, abs=1e-3) and float(rest_83[3]) == pytest.approx(1.0, abs=1e-3)
+    assert float(full_83[4]) == pytest.approx(30, rel=1e-3)
+
+
+def test_ft_if_level_refuses_a_missing_run(tmp_path, capsys):
+    if_level_runs(tmp_path)
+    shutil.rmtree(tmp_path / "run/spec/ft_if_level/ss_cold_code_offset_-1.0_if_scale_0.0_sample_1")
+    refused(["ft-if-level", tmp_path, "--corner", "ss_cold", "--sample", "1", "--code-offsets=-1,0",
+             "--if-scales", "0,1"], capsys, "3 runs of sample 1, expected 4")
+
+
+def test_ft_if_level_refuses_a_missing_if_out_column(tmp_path, capsys):
+    if_level_runs(tmp_path)
+    record = tmp_path / "run/spec/ft_if_level/ss_cold_code_offset_0.0_if_scale_1.0_sample_1/feedthrough.txt"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    refused(["ft-if-level", tmp_path, "--corner", "ss_cold", "--sample", "1", "--code-offsets=-1,0",
+             "--if-scales", "0,1"], capsys, "no column v(xdut.xtop.if_outp)")
+
+
+def test_ft_if_level_refuses_the_wrong_corner(tmp_path, capsys):
+    if_level_runs(tmp_path)
+    refused(["ft-if-level", tmp_path, "--corner", "tt", "--sample", "1", "--code-offsets=-1,0",
+             "--if-scales", "0,1"], capsys, "is not corner tt")
+
+
 # NOISE
 
 def test_thermal_density_of_one_kilohm():

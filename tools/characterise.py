@@ -282,6 +282,59 @@ def ft_sweep(out, codes):
         print(f"code {row[0]}: offset {row[1]} mV, feedthrough {row[2]} dBc")
 
 
+# FEEDTHROUGH AGAINST IF LEVEL
+
+IF_OUT_COLUMNS = ("v(xdut.xtop.if_outp)", "v(xdut.xtop.if_outn)")
+IF_LEVEL_DBM = -20.0
+
+
+def window_mean(path, settle, window, columns):
+    names, record = tones.read_record(path)
+    missing = [column for column in columns if column not in names[1:]]
+    if missing:
+        raise InputError(f"{path}: no column {missing[0]}")
+    signal = record[:, names.index(columns[0])] - record[:, names.index(columns[1])]
+    _, samples = tones.resample(record[:, 0], signal, settle, window, STEP)
+    return float(sum(samples) / len(samples))
+
+
+def if_level_rows(folder, corner, sample):
+    check_run(folder, corner, sample)
+    source = folder / "run.log"
+    found = figures(run_log(folder), source)
+    record = folder / "feedthrough.txt"
+    lines = line_amplitudes(record, FT_SETTLE, FT_WINDOW, (LO_HZ, WANTED_HZ))
+    return {"code": int(figure(found, "code", source)),
+            "if_mv": figure(found, "if_amplitude_mv", source),
+            "static_mv": figure(found, "residual_mv", source),
+            "running_mv": window_mean(record, FT_SETTLE, FT_WINDOW, IF_OUT_COLUMNS) * 1e3,
+            "leak_mv": lines[LO_HZ] * 1e3,
+            "wanted_mv": lines[WANTED_HZ] * 1e3}
+
+
+def ft_if_level(out, corner, sample, codes, levels):
+    """Feedthrough and the DC at IF_OUT against code and IF level, each leak against the full-level wanted tone."""
+    runs = [if_level_rows(folder, corner, sample) for folder in folders(Path(out) / "run/spec/ft_if_level")
+            if folder.name.endswith(f"_sample_{sample}")]
+    if len(runs) != len(codes) * len(levels):
+        raise InputError(f"{out}: {len(runs)} runs of sample {sample}, expected {len(codes) * len(levels)}")
+    full = max(run["if_mv"] for run in runs)
+    wanted = {run["code"]: run["wanted_mv"] for run in runs if run["if_mv"] == full}
+    if len(wanted) != len(codes):
+        raise InputError(f"{out}: the full IF level was not run at every code")
+    rows = []
+    for run in sorted(runs, key=lambda run: (run["if_mv"], run["code"])):
+        level = IF_LEVEL_DBM + 20 * math.log10(run["if_mv"] / full) if run["if_mv"] > 0 else None
+        ft_dbc = decibels(run["leak_mv"]) - decibels(wanted[run["code"]])
+        rows.append([run["code"], "rest" if level is None else f"{level:.1f}", f"{run['static_mv']:.4f}",
+                     f"{run['running_mv']:.4f}", f"{run['leak_mv']:.4f}", f"{ft_dbc:.2f}"])
+    header = ["code", "if_dbm", "if_out_dc_rest_mv", "if_out_dc_mv", "leak_mv", "ft_dbc"]
+    write_csv(Path(out) / "ft_if_level.csv", header, rows)
+    for row in rows:
+        print(f"code {row[0]}, IF {row[1]}: IF_OUT DC {row[2]} mV at rest, {row[3]} mV over the window, "
+              f"leak {row[4]} mV, {row[5]} dBc")
+
+
 # TWO-TONE INTERMODULATION
 
 def available_dbm(peak_volts, ohms=SOURCE_OHMS):
@@ -680,6 +733,12 @@ def build_parser():
     command = commands.add_parser("ft-sweep")
     command.add_argument("out")
     command.add_argument("--codes", type=numbers, required=True)
+    command = commands.add_parser("ft-if-level")
+    command.add_argument("out")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--sample", type=int, required=True)
+    command.add_argument("--code-offsets", type=numbers, required=True)
+    command.add_argument("--if-scales", type=numbers, required=True)
     command = commands.add_parser("iip3")
     command.add_argument("out")
     command.add_argument("--levels", type=numbers, required=True)
@@ -709,6 +768,8 @@ def main(argv=None):
             trim_curve(args.out, args.corners.split(","))
         elif args.command == "ft-sweep":
             ft_sweep(args.out, args.codes)
+        elif args.command == "ft-if-level":
+            ft_if_level(args.out, args.corner, args.sample, args.code_offsets, args.if_scales)
         elif args.command == "iip3":
             if len(set(args.levels)) != 2:
                 raise InputError("--levels takes two different levels")
