@@ -79,22 +79,17 @@ def pin(layer, name, x1, y1, x2, y2):
 # TRANSISTORS
 # Gate contacts sit on a poly strap at one end of the fingers, and the drains are
 # strapped in Metal1 at the other end. Sources go up to a Metal2 strap over the channel.
-def mos(x, y, w, l, ng, gate="top", dummy=False):
-    cell = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng)
-    place(cell, x, y)
-    finger = w / ng
+def fingers(x, l, ng):
     pitch = 0.51 if l == 0.13 else 0.64
     strips = [(x + 0.07 + i * pitch, x + 0.23 + i * pitch) for i in range(ng + 1)]
     polys = [(x + 0.34 + i * pitch, x + 0.34 + l + i * pitch) for i in range(ng)]
     width = 0.34 * 2 + ng * l + (ng - 1) * (pitch - l)
-    bottom, upper = y, y + finger
-    sign = 1 if gate == "top" else -1
-    edge = upper if gate == "top" else bottom
-    far = bottom if gate == "top" else upper
+    return strips, polys, width
 
-    # gate strap
-    if ng > 1:
-        contacts = [(polys[i][1] + polys[i + 1][0]) / 2 for i in range(ng - 1)]
+
+def gate_strap(polys, edge, sign):
+    if len(polys) > 1:
+        contacts = [(polys[i][1] + polys[i + 1][0]) / 2 for i in range(len(polys) - 1)]
         rect("GatPoly", polys[0][0], edge + sign * 0.10, polys[-1][1], edge + sign * 0.55)
     else:
         contacts = [(polys[0][0] + polys[0][1]) / 2]
@@ -103,9 +98,24 @@ def mos(x, y, w, l, ng, gate="top", dummy=False):
         rect("Cont", cx - 0.08, edge + sign * 0.25, cx + 0.08, edge + sign * 0.41)
     gate_bar = (contacts[0] - 0.13, edge + sign * 0.22, contacts[-1] + 0.13, edge + sign * 0.44)
     rect("Metal1", *gate_bar)
+    return gate_bar
+
+
+def mos(x, y, w, l, ng, gate="top"):
+    cell = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng)
+    place(cell, x, y)
+    finger = w / ng
+    strips, polys, width = fingers(x, l, ng)
+    bottom, upper = y, y + finger
+    sign = 1 if gate == "top" else -1
+    edge = upper if gate == "top" else bottom
+    far = bottom if gate == "top" else upper
+
+    # gate strap
+    gate_bar = gate_strap(polys, edge, sign)
 
     # drain strap
-    drains = strips[1::2] if not dummy else strips
+    drains = strips[1::2]
     for sx0, sx1 in drains:
         rect("Metal1", sx0, far, sx1, far - sign * 0.5)
     drain_bar = (drains[0][0], far - sign * 0.3, drains[-1][1], far - sign * 0.5)
@@ -119,17 +129,24 @@ def mos(x, y, w, l, ng, gate="top", dummy=False):
     half = (rows * 0.41 - 0.22 + 0.1) / 2
     source_strap = (strips[0][0] - 0.025, middle - half, strips[-1][1] + 0.025, middle + half)
     rect("Metal2", *source_strap)
-
-    if dummy:
-        # gate tied to the outer source strip
-        sx0, sx1 = strips[0]
-        rect("Metal1", sx0, edge, sx1, gate_bar[3])
-        rect("Metal1", sx0, gate_bar[1], gate_bar[2], gate_bar[3])
     return {
         "x0": x, "x1": x + width, "y0": bottom, "y1": upper, "strips": strips,
-        "gate": gate_bar, "drain": drain_bar, "source": source_strap,
+        "gate": gate_bar, "drain": drain_bar, "source": source_strap, "rows": rows,
         "gate_y": edge + sign * 0.33, "drain_y": far - sign * 0.4, "middle": middle,
     }
+
+
+def stripes(x, y, w, l, ng, gate="top"):
+    # A unit's gate fingers and strap with no active area under them. The end units keep the poly around them
+    # that they would have inside the array, and extraction finds no device here.
+    finger = w / ng
+    _, polys, width = fingers(x, l, ng)
+    for px0, px1 in polys:
+        rect("GatPoly", px0, y - 0.18, px1, y + finger + 0.18)
+    sign = 1 if gate == "top" else -1
+    edge = y + finger if gate == "top" else y
+    gate_bar = gate_strap(polys, edge, sign)
+    return {"x0": x, "x1": x + width, "gate": gate_bar}
 
 
 def ring(x1, y1, x2, y2, width=0.6):
@@ -194,7 +211,8 @@ TOP = 138.0
 SPINE = -EDGE + 1.5
 
 # IF PAIR
-# Two rows of dummy, A, B, dummy (row 1) and dummy, B, A, dummy (row 2), drains facing the middle.
+# Two rows of dummy, A, B, dummy (row 1) and dummy, B, A, dummy (row 2), drains facing the middle. The dummies
+# are gate stripes over field, since every unit has its own active area and A and B take one row end each.
 IF_W, IF_L, IF_NG = 20.0, 0.26, 4
 unit = 2.86
 columns = [-6.62 + i * (unit + 0.6) for i in range(4)]
@@ -203,7 +221,8 @@ row2 = Y_IF + 1.6
 units = {}
 for row, y, gate, order in [(1, row1, "bottom", "DABD"), (2, row2, "top", "DBAD")]:
     for i, kind in enumerate(order):
-        units[(row, i)] = (kind, mos(columns[i], y, IF_W, IF_L, IF_NG, gate, dummy=(kind == "D")))
+        draw = stripes if kind == "D" else mos
+        units[(row, i)] = (kind, draw(columns[i], y, IF_W, IF_L, IF_NG, gate))
 OUTP_Y, OUTN_Y = Y_IF + 0.4, Y_IF - 0.4
 
 # drain tracks
@@ -219,12 +238,19 @@ hline("Metal3", -50.15, 15.0, OUTP_Y, 0.3)
 hline("Metal3", -15.0, 50.15, OUTN_Y, 0.3)
 
 # dummies and sources to the ring
+# IFN runs along the left gate bars on Metal2, so the dummy ties drop straight to the ring and the sources leave
+# the strap on Metal1 rather than on a longer Metal2 strap beside it.
 for row in (1, 2):
     left, right = units[(row, 0)][1], units[(row, 3)][1]
-    rect("Metal1", -8.8, left["drain"][1], left["drain"][2], left["drain"][3])
-    rect("Metal1", right["drain"][0], right["drain"][1], 8.8, right["drain"][3])
-    strap_y = (units[(row, 0)][1]["source"][1], units[(row, 0)][1]["source"][3])
+    ring_y = Y_IF - 8.9 if row == 1 else Y_IF + 8.9
+    rect("Metal1", left["gate"][0], left["gate"][1], left["gate"][0] + 0.21, ring_y)
+    rect("Metal1", right["gate"][2] - 0.21, right["gate"][1], right["gate"][2], ring_y)
+    inner = units[(row, 1)][1]
+    strap_y = (inner["source"][1], inner["source"][3])
     rect("Metal2", columns[0], strap_y[0], columns[3] + unit, strap_y[1])
+    for sign in (-1, 1):
+        via(sign * 6.4, inner["middle"], "Metal1", "Metal2", rows=inner["rows"])
+        rect("Metal1", sign * 8.8, strap_y[0], sign * 6.2, strap_y[1])
 
 # gates: IFN on Metal2 to the left, IFP on Metal3 to the right
 GATE_LEFT, GATE_RIGHT = -10.0, 10.0
@@ -393,10 +419,18 @@ for sign, in_y in [(-1, INP_Y), (1, INN_Y)]:
 OUT_UNITS = "DABBAD"
 out = []
 for i, kind in enumerate(OUT_UNITS):
-    out.append((kind, mos(-8.52 + i * 2.94, Y_OUT, 8.0, 0.13, 4, "bottom", dummy=(kind == "D"))))
-rect("Metal2", -8.52, out[0][1]["source"][1], 8.52, out[0][1]["source"][3])
-rect("Metal1", -10.2, out[0][1]["drain"][1], out[0][1]["drain"][2], out[0][1]["drain"][3])
-rect("Metal1", out[-1][1]["drain"][0], out[-1][1]["drain"][1], 10.2, out[-1][1]["drain"][3])
+    draw = stripes if kind == "D" else mos
+    out.append((kind, draw(-8.52 + i * 2.94, Y_OUT, 8.0, 0.13, 4, "bottom")))
+# dummies and sources to the ring, kept off the GP line as in the IF pair
+left, right = out[0][1]["gate"], out[-1][1]["gate"]
+rect("Metal1", left[0], Y_OUT - 2.8, left[0] + 0.21, left[1])
+rect("Metal1", right[2] - 0.21, Y_OUT - 2.8, right[2], right[1])
+inner = out[1][1]
+strap_y = (inner["source"][1], inner["source"][3])
+rect("Metal2", -8.52, strap_y[0], 8.52, strap_y[1])
+for sign in (-1, 1):
+    via(sign * 8.3, inner["middle"], "Metal1", "Metal2", rows=inner["rows"])
+    rect("Metal1", sign * 10.2, strap_y[0], sign * 8.1, strap_y[1])
 ring(-10.8, Y_OUT - 3.4, 10.8, Y_OUT + 5.2)
 GP_Y = out[1][1]["gate_y"]
 GN_Y = GP_Y - 1.2
