@@ -86,6 +86,94 @@ def test_includes_are_inlined():
         model_bench.inlined(CASES / "deck_missing_include.sp")
 
 
+# DECK FILES
+DECK_VALUES = {"HEADER": "/run/header.spice", "IF_HZ": "1.000000e+07",
+               "LOADS": lambda *nets: "\n".join(f"C{net} {net.lower()} 0 1f" for net in nets)}
+
+
+def test_deck_fills():
+    text = model_blocks.fill(model_blocks.read_deck("block", CASES / "decks"), DECK_VALUES)
+    assert text.splitlines() == [
+        "Block run with every kind of placeholder", ".include /run/header.spice", ".param if_hz=1.000000e+07",
+        "CIFP ifp 0 1f", "CRFP rfp 0 1f", ".control", "ac lin 1 1.000000e+07 1.000000e+07", "print @m.xq.m1[gm]",
+        ".endc", ".end"]
+
+
+def test_placeholder_left_unfilled_fails():
+    values = {name: value for name, value in DECK_VALUES.items() if name != "IF_HZ"}
+    with pytest.raises(model_blocks.InputError, match="no value for @IF_HZ@"):
+        model_blocks.fill(model_blocks.read_deck("block", CASES / "decks"), values)
+
+
+def test_value_without_placeholder_fails():
+    text = model_blocks.read_deck("block", CASES / "decks")
+    with pytest.raises(model_blocks.InputError, match="no placeholder @LO_HZ@"):
+        model_blocks.fill(text, {**DECK_VALUES, "LO_HZ": "2.39e9"})
+    assert "2.39e9" not in model_blocks.fill(text, {**DECK_VALUES, "LO_HZ": "2.39e9"}, optional=("LO_HZ",))
+
+
+@pytest.mark.parametrize("name", ["unterminated", "lower_case"])
+def test_placeholder_out_of_form_fails(name):
+    with pytest.raises(model_blocks.InputError, match="outside a placeholder"):
+        model_blocks.fill(model_blocks.read_deck(name, CASES / "decks"), DECK_VALUES)
+
+
+def test_words_on_a_plain_value_fail():
+    with pytest.raises(model_blocks.InputError, match="takes no words"):
+        model_blocks.fill("T\n.include @HEADER@\n.param if_hz=@IF_HZ IFP@\n@LOADS IFP@\n", DECK_VALUES)
+
+
+def test_missing_deck_fails():
+    with pytest.raises(model_blocks.InputError, match="absent.sp"):
+        model_blocks.read_deck("absent", CASES / "decks")
+
+
+class Written(Exception):
+    pass
+
+
+def test_every_deck_is_filled_by_its_run(tmp_path, monkeypatch):
+    def written(folder, deck, log):
+        raise Written(Path(deck).name)
+
+    monkeypatch.setattr(model_blocks, "run_ngspice", written)
+    runner = model_blocks.Runner(tmp_path, CASES / "header.spice", CASES / "cells.spice")
+    stage = {"level": 0.45, "rout": 1470.0, "a1": 3.75, "pin_share": 0.93}
+    runs = {"if_stage": runner.if_stage, "output_pair_ac": runner.output_pair,
+            "output_pair_dc": lambda: runner.simulate("output_pair_dc"), "quad_tran": lambda: runner.quad(stage),
+            "quad_two_tone": lambda: runner.quad_two_tone(stage, {"k_usb": 0.52, "k_lsb": 0.53}),
+            "trim_op": runner.trim, "mixer_lo7": lambda: model_bench.transistor_run(runner)}
+    assert sorted(runs) == sorted(path.stem for path in model_blocks.DECKS.glob("*.sp"))
+    for name, run in runs.items():
+        with pytest.raises(Written, match=f"{name}.sp"):
+            run()
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert text.startswith("Sirmix ")
+        assert f".include {(CASES / 'header.spice').resolve()}" in text
+        assert f".include {(CASES / 'cells.spice').resolve()}" in text
+        assert "@" not in text
+    assert "alter vt6 dc = 1.200000e+00" in (tmp_path / "trim_op.sp").read_text()
+    assert "XW7 if_outp 0 cparasitic c=17f" in (tmp_path / "quad_tran.sp").read_text()
+
+
+def test_every_transient_runs_on_klu():
+    transients = []
+    for path in model_blocks.DECKS.glob("*.sp"):
+        lines = [line.strip().lower() for line in path.read_text().splitlines()]
+        if any(line.startswith("tran ") for line in lines):
+            transients.append(path.stem)
+            assert ".option klu" in lines, path.name
+    assert sorted(transients) == ["mixer_lo7", "quad_tran", "quad_two_tone"]
+
+
+def test_unknown_net_or_drive_element_fails(tmp_path):
+    runner = model_blocks.Runner(tmp_path, CASES / "header.spice", CASES / "cells.spice")
+    with pytest.raises(model_blocks.InputError, match="VBS"):
+        runner.loads("IF_OUTP", "VBS")
+    with pytest.raises(model_blocks.InputError, match="VLOB"):
+        runner.drive_lines("IREF", "VLOB")
+
+
 def test_header_vdd():
     assert model_blocks.header_vdd(CASES / "header.spice") == pytest.approx(1.2)
     with pytest.raises(FAILURES):

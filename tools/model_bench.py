@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mixer_figures  # noqa: E402
 import model_blocks  # noqa: E402
-from model_blocks import DRIVE, FAILURES, InputError, PARAMETERS, ROOT  # noqa: E402
+from model_blocks import FAILURES, InputError, PARAMETERS, ROOT  # noqa: E402
 
 PROGRAM = "model_bench.py"
 MODEL_SOURCES = ("model/sirmix_model.sv", "model/sirmix_run.sv")
@@ -71,21 +71,7 @@ def inlined(path):
 
 
 def transistor_run(runner):
-    columns = " ".join(mixer_figures.RF_COLUMNS + mixer_figures.GATE_COLUMNS)
-    drive = "\n".join(inlined(DRIVE))
-    body = f"""
-{model_blocks.whole_circuit()}
-.param code=64
-
-* SIGNALS, REFERENCE, TRIM AND LOAD
-{drive}
-"""
-    control = f"""
-save {columns}
-{model_blocks.TRAN}
-wrdata lo7.txt {columns}
-"""
-    runner.simulate("mixer_lo7", runner.deck("Sirmix whole circuit at 7 dBm LO, code 64", (), body, control))
+    runner.simulate("mixer_lo7")
     found = mixer_figures.amplitudes(runner.folder / "lo7.txt", gates=True)
     return {"gain_db": mixer_figures.decibels(found["wanted"], found["if"]),
             "ft_code64_dbc": mixer_figures.decibels(found["lo"], found["wanted"]),

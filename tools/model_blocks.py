@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,41 +18,31 @@ import tones  # noqa: E402
 PROGRAM = "model_blocks.py"
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
-DRIVE = ROOT / "bench" / "drive.sp"
-TRIM_WORD = ROOT / "bench" / "trim_word.sp"
-CAL_IDLE = ROOT / "bench" / "cal_idle.sp"
+BENCH = ROOT / "bench"
+DECKS = BENCH / "model"
+DRIVE = BENCH / "drive.sp"
+CAL_IDLE = BENCH / "cal_idle.sp"
 CALIBRATION_PINS = "cal_sel cc6 cc5 cc4 cc3 cc2 cc1 cc0"
 INNER_NETS = ("QP", "QN", "GP", "GN", "LGP", "LGN", "IF_OUTP", "IF_OUTN", "RFP", "RFN")
 PARAMETERS = ("A1", "A3", "ZIN", "K_USB", "K_LSB", "C3", "H_USB", "H_LSB", "H_LO", "VOS_MV", "LSB_MV", "RESIDUAL_V")
 POSITIVE = ("A1", "ZIN", "K_USB", "K_LSB", "H_USB", "H_LSB", "H_LO")
 NONZERO = ("LSB_MV",)
 TRIM_CODES = (32, 64, 96)
-TRIM_BITS = 7
 
 # CUBIC FITS
-# The sweeps stay narrow, so that the fitted cubic is the small-signal term and not a best fit to hard clipping.
-IF_SWEEP_V = 0.12
-IF_SWEEP_STEP_V = 1e-3
-GATE_SWEEP_V = 0.2
-GATE_SWEEP_STEP_V = 2e-3
 FIT_ORDERS = (1, 3, 5, 7)
 FIT_RESIDUAL = 1e-3
 
 # TONE WINDOW
-TRAN = "tran 0.5p 130n 0 5p"
+# A deck's transient must reach the end of its window.
 SETTLE = mixer_figures.SETTLE
 WINDOW = mixer_figures.WINDOW
 STEP = mixer_figures.STEP
 
 # TWO TONES
-# The bias nodes drift for several hundred nanoseconds after the LO starts, and the drift leaks into the third-order
-# lines, so the window opens at 550 ns. At reltol=1e-4 those lines did not follow the cube of the drive, so this run
-# uses 1e-5.
 TWO_TONE_DBM = -32.0
 TONE_SPACING_HZ = 2e6
 SOURCE_OHM = 100.0
-TWO_TONE_TRAN = "tran 0.5p 1050n 0 5p"
-TWO_TONE_RELTOL = 1e-5
 TWO_TONE_SETTLE = 550e-9
 TWO_TONE_WINDOW = 500e-9
 
@@ -64,6 +55,8 @@ SINGULAR = re.compile(r"Warning: singular matrix", re.IGNORECASE)
 RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
 RECOVERY_LINES = 12
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PLACEHOLDER = re.compile(r"@([A-Z][A-Z0-9_]*)((?: +[A-Z0-9_]+)*)@")
+DEVICE_VECTOR = re.compile(r"@[a-z][a-z0-9_.#]*\[", re.IGNORECASE)
 
 
 class InputError(Exception):
@@ -147,10 +140,15 @@ def subcircuit_text(path):
     return "\n".join(kept)
 
 
-def whole_circuit():
-    """The top levels without their includes, since the netlist carries the cells, and the device on its supply."""
+def top_levels():
+    """The top levels without their includes, since the netlist carries the cells."""
     return f"""{subcircuit_text(CIRCUIT / "sirmix_fb.sp")}
-{subcircuit_text(CIRCUIT / "sirmix.sp")}
+{subcircuit_text(CIRCUIT / "sirmix.sp")}"""
+
+
+def whole_circuit():
+    """The top levels and the device on its supply."""
+    return f"""{top_levels()}
 
 * DEVICE
 XDUT vdd 0 ifp ifn lop lon rfp rfn iref tr6 tr5 tr4 tr3 tr2 tr1 tr0 {CALIBRATION_PINS} cmp_en cmp_ck swap cmp sirmix
@@ -192,6 +190,45 @@ def header_vdd(path):
             except ValueError:
                 raise InputError(f"{path}: vdd {match.group(1)!r} is not a number") from None
     raise InputError(f"{path}: no .param vdd")
+
+
+# DECK FILES
+
+def read_deck(name, folder=DECKS):
+    path = Path(folder) / f"{name}.sp"
+    try:
+        return path.read_text(encoding="ascii")
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text deck") from None
+
+
+def fill(text, values, source="deck", optional=()):
+    """The deck with each placeholder replaced by its value. A value is text, or a function of the placeholder's
+    words, as in @LOADS GP GN@. A placeholder without a value, an @ outside a placeholder or a device vector such as
+    @m.xq.m1[gm], and a value that is not optional yet has no placeholder in the deck are all refused."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if "@" in DEVICE_VECTOR.sub("", PLACEHOLDER.sub("", line)):
+            raise InputError(f"{source}:{number}: @ outside a placeholder in {line.strip()!r}")
+    used = set()
+
+    def value(match):
+        name, words = match.group(1), match.group(2).split()
+        if name not in values:
+            raise InputError(f"{source}: no value for {match.group(0)}")
+        used.add(name)
+        if callable(values[name]):
+            return values[name](*words)
+        if words:
+            raise InputError(f"{source}: {match.group(0)} takes no words")
+        return str(values[name])
+
+    filled = PLACEHOLDER.sub(value, text)
+    unused = sorted(set(values) - used - set(optional))
+    if unused:
+        raise InputError(f"{source}: no placeholder @{unused[0]}@")
+    return filled
 
 
 # SIMULATION RESULTS
@@ -452,87 +489,48 @@ class Runner:
             raise InputError(f"{DRIVE}: IF amplitude and frequency, and LO frequency less IF, must be positive")
         self.vdd = header_vdd(self.header)
         self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+        self.shared = {"CIRCUIT": str(CIRCUIT), "BENCH": str(BENCH), "TOP_LEVELS": top_levels(),
+                       "DRIVE": self.drive_lines, "DRIVE_PARAMS": "\n".join(self.drive_params), "LOADS": self.loads}
+        self.cpu_seconds = {}
 
-    def loads(self, nets):
+    def loads(self, *nets):
         # Plain capacitors, as in the extracted netlist, so that the corner does not scale them as it scales cparasitic.
         lines = []
         for net in nets:
+            if net not in self.capacitance and net not in self.wires:
+                raise InputError(f"net {net} has neither extracted capacitance nor a wire load")
             if net in self.capacitance:
                 lines.append(f"CX_{net} {net.lower()} 0 {self.capacitance[net]:.6e}")
             if net in self.wires:
                 lines.append(self.wires[net])
         return "\n".join(lines)
 
-    def deck(self, title, blocks, body, control):
-        includes = [f".include {self.header}", f".include {self.netlist}"]
-        includes += [f".include {CIRCUIT / (block + '.sp')}" for block in blocks]
-        text = "\n".join([title, *includes, "", body.strip(), "", ".control", "set num_threads=1",
-                          "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end", ""])
-        return text
-
-    def simulate(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(text, encoding="ascii")
-        run_ngspice(self.folder, deck, log)
-        return check_log(log)
-
     def drive_lines(self, *names):
+        missing = [name for name in names if name not in self.drive]
+        if missing:
+            raise InputError(f"{DRIVE}: no element {missing[0]}")
         return "\n".join(self.drive[name] for name in names)
 
-    def trim_word(self, code):
-        text = TRIM_WORD.read_text(encoding="ascii")
-        return f".param code={code}\n{text}"
+    def deck(self, name, **values):
+        """The deck bench/model/NAME.sp filled for this run."""
+        values = {"HEADER": str(self.header), "NETLIST": str(self.netlist), **self.shared, **values}
+        return fill(read_deck(name), values, f"{DECKS / name}.sp", optional=self.shared)
+
+    def simulate(self, name, **values):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self.deck(name, **values), encoding="ascii")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run_ngspice(self.folder, deck, log)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{PROGRAM}: {name} took {self.cpu_seconds[name]:.1f} s of CPU", file=sys.stderr)
+        return check_log(log)
 
     # RUN 1
     def if_stage(self):
-        body = f"""
-* IF STAGE WITH THE QUAD OFF
-XIF vdd 0 ifp ifn ifp ifn if_outp if_outn if_stage
-XQ 0 if_outp if_outn 0 0 qp qn quad
-XDAC vdd 0 if_outp if_outn ibu tr6 tr5 tr4 tr3 tr2 tr1 tr0 {CALIBRATION_PINS} trim_dac
-XCMP vdd 0 if_outp if_outn cmp_en cmp_ck swap cmp comparator
-XBIAS vdd 0 iref vb7 ibs ibu bias
-VDD vdd 0 {{vdd}}
-{self.drive_lines("IREF", "RREF")}
-{self.trim_word(64)}
-{CAL_IDLE.read_text(encoding="ascii")}
-
-* NET CAPACITANCE
-{self.loads(("IFP", "IFN", "IF_OUTP", "IF_OUTN"))}
-
-* IF SOURCE AND OUTPUT PROBE
-VIF ifa ifb dc 0 ac 1
-{self.drive_lines("RIFA", "RIFB")}
-IOUT if_outn if_outp dc 0 ac 0
-"""
-        control = f"""
-op
-let level = (v(if_outp) + v(if_outn)) / 2
-print level
-
-* GAIN AND INPUT RESISTANCE
-ac lin 1 {self.if_hz:.6e} {self.if_hz:.6e}
-let pins = v(ifp) - v(ifn)
-let a1 = mag(v(if_outp) - v(if_outn)) / mag(pins)
-let zin = real(pins / (-i(vif)))
-let pin_share = mag(pins) / mag(v(ifa) - v(ifb))
-print a1 zin pin_share
-
-* OUTPUT RESISTANCE
-alter vif acmag = 0
-alter iout acmag = 1
-ac lin 1 {self.if_hz:.6e} {self.if_hz:.6e}
-let rout = real(v(if_outp) - v(if_outn))
-print rout
-
-* TRANSFER CURVE
-dc vif {-IF_SWEEP_V} {IF_SWEEP_V} {IF_SWEEP_STEP_V}
-wrdata if_stage_dc.txt v(ifp) v(ifn) v(if_outp) v(if_outn)
-"""
-        text = self.deck("Sirmix block run: IF stage with the quad gates at VSS", ("if_stage", "quad"), body, control)
-        found = printed_values(self.simulate("if_stage", text), ("level", "a1", "zin", "pin_share", "rout"),
-                               "if_stage.log")
+        text = self.simulate("if_stage", IF_HZ=f"{self.if_hz:.6e}")
+        found = printed_values(text, ("level", "a1", "zin", "pin_share", "rout"), "if_stage.log")
         sweep = read_table(self.folder / "if_stage_dc.txt", ("v(ifp)", "v(ifn)", "v(if_outp)", "v(if_outn)"))
         found.update(stage_terms(sweep["v(ifp)"] - sweep["v(ifn)"], sweep["v(if_outp)"] - sweep["v(if_outn)"]))
         if found["rout"] <= 0 or found["pin_share"] <= 0:
@@ -542,106 +540,25 @@ wrdata if_stage_dc.txt v(ifp) v(ifn) v(if_outp) v(if_outn)
     # RUN 2
     def output_pair(self):
         lsb, usb = self.lo_hz - self.if_hz, self.lo_hz + self.if_hz
-        shared = f"""
-* OUTPUT PAIR, TANK AND DRIVER LOAD
-XOUT 0 qp qn vb7 gp gn rfp rfn out_pair
-XBIAS vdd 0 iref vb7 ibs ibu bias
-VDD vdd 0 {{vdd}}
-{self.drive_lines("IREF", "RREF", "CLP", "CLN")}
-
-* NET CAPACITANCE
-{self.loads(("GP", "GN", "RFP", "RFN"))}
-"""
-        body = shared + f"""
-XTANK vdd 0 rfp rfn tank
-
-* GATE DRIVE THROUGH THE COUPLING CAPS
-VGA ga 0 dc 0 ac 0.5
-VGB gb 0 dc 0 ac 0.5 180
-RGA ga qp 50
-RGB gb qn 50
-"""
-        control = f"""
-op
-ac lin 3 {lsb:.6e} {usb:.6e}
-let ratio = mag((v(rfp) - v(rfn)) / (v(gp) - v(gn)))
-let h_lsb = ratio[0]
-let h_lo = ratio[1]
-let h_usb = ratio[2]
-let f_lsb = real(frequency[0])
-let f_lo = real(frequency[1])
-let f_usb = real(frequency[2])
-print h_lsb h_lo h_usb f_lsb f_lo f_usb
-"""
-        text = self.deck("Sirmix block run: output pair and tank, small signal", ("out_pair",), body, control)
-        found = printed_values(self.simulate("output_pair_ac", text),
-                               ("h_lsb", "h_lo", "h_usb", "f_lsb", "f_lo", "f_usb"), "output_pair_ac.log")
+        text = self.simulate("output_pair_ac", LSB_HZ=f"{lsb:.6e}", USB_HZ=f"{usb:.6e}")
+        found = printed_values(text, ("h_lsb", "h_lo", "h_usb", "f_lsb", "f_lo", "f_usb"), "output_pair_ac.log")
         for name, frequency in (("f_lsb", lsb), ("f_lo", self.lo_hz), ("f_usb", usb)):
             if abs(found[name] - frequency) > 1e-6 * frequency:
                 raise InputError(f"output_pair_ac.log: {name} = {found[name]:g} Hz, expected {frequency:g} Hz")
 
-        # The tank's drain ends are sensed by zero-volt sources so that the drain currents can be read.
-        body = shared + f"""
-XTANK vdd 0 tp tn tank
-VSP tp rfp dc 0
-VSN tn rfn dc 0
-RQA qp 0 50
-RQB qn 0 50
-
-* GATE DIFFERENCE ABOUT VB7
-VDIF da db dc 0
-RDA da gp 50
-RDB db gn 50
-"""
-        control = f"""
-op
-let bias_vb7 = v(vb7)
-print bias_vb7
-dc vdif {-GATE_SWEEP_V} {GATE_SWEEP_V} {GATE_SWEEP_STEP_V}
-wrdata output_pair_dc.txt v(gp) v(gn) i(vsp) i(vsn)
-"""
-        text = self.deck("Sirmix block run: output pair transfer curve", ("out_pair",), body, control)
-        found.update(printed_values(self.simulate("output_pair_dc", text), ("bias_vb7",), "output_pair_dc.log"))
+        text = self.simulate("output_pair_dc")
+        found.update(printed_values(text, ("bias_vb7",), "output_pair_dc.log"))
         sweep = read_table(self.folder / "output_pair_dc.txt", ("v(gp)", "v(gn)", "i(vsp)", "i(vsn)"))
         found.update(pair_terms(sweep["v(gp)"] - sweep["v(gn)"], sweep["i(vsp)"] - sweep["i(vsn)"]))
         return found
 
     # RUN 3
-    def quad_body(self, stage, sources):
-        return f"""
-* IF STAGE AS A THEVENIN SOURCE
-{sources}
-RTHP tha if_outp {stage["rout"] / 2:.6e}
-RTHN thb if_outn {stage["rout"] / 2:.6e}
-
-* LO BIAS, QUAD, OUTPUT PAIR AND TANK
-XLO vdd 0 lop lon lgp lgn ibs lo_bias
-XQ 0 if_outp if_outn lgp lgn qp qn quad
-XOUT 0 qp qn vb7 gp gn rfp rfn out_pair
-XBIAS vdd 0 iref vb7 ibs ibu bias
-XTANK vdd 0 rfp rfn tank
-VDD vdd 0 {{vdd}}
-{chr(10).join(self.drive_params)}
-{self.drive_lines("VLOP", "VLON", "RLOA", "RLOB", "IREF", "RREF", "CLP", "CLN")}
-
-* NET CAPACITANCE
-{self.loads(("IF_OUTP", "IF_OUTN", "LOP", "LON", "LGP", "LGN", "QP", "QN", "GP", "GN", "RFP", "RFN"))}
-"""
+    def thevenin(self, stage):
+        return {"IF_LEVEL": f"{stage['level']:.6e}", "HALF_ROUT": f"{stage['rout'] / 2:.6e}"}
 
     def quad(self, stage):
         amplitude = stage["a1"] * self.if_amplitude * stage["pin_share"]
-        level = stage["level"]
-        body = self.quad_body(stage, f"""
-VTHP tha 0 dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
-VTHN thb 0 dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)""".strip())
-        control = f"""
-save v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
-{TRAN}
-wrdata quad_tran.txt v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
-"""
-        text = self.deck("Sirmix block run: quad between the IF stage source and the output pair",
-                         ("lo_bias", "quad", "out_pair"), body, control)
-        self.simulate("quad_tran", text)
+        self.simulate("quad_tran", IF_PEAK=f"{amplitude / 2:.6e}", IF_HZ=f"{self.if_hz:.6e}", **self.thevenin(stage))
         found = quad_terms(self.folder / "quad_tran.txt", amplitude, self.lo_hz, self.if_hz)
         found["thevenin_v"] = amplitude
         return found
@@ -650,22 +567,9 @@ wrdata quad_tran.txt v(gp) v(gn) v(rfp) v(rfn) v(if_outp) v(if_outn)
     def quad_two_tone(self, stage, quad):
         tone = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TWO_TONE_DBM / 10))
         amplitude = stage["a1"] * tone * stage["pin_share"]
-        level = stage["level"]
         high_hz = self.if_hz + TONE_SPACING_HZ
-        body = self.quad_body(stage, f"""
-VTHP tha thc dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 0)
-VTHP2 thc 0 dc 0 sin(0 {amplitude / 2:.6e} {high_hz:.6e} 0 0 0)
-VTHN thb thd dc {level:.6e} sin({level:.6e} {amplitude / 2:.6e} {self.if_hz:.6e} 0 0 180)
-VTHN2 thd 0 dc 0 sin(0 {amplitude / 2:.6e} {high_hz:.6e} 0 0 180)""".strip())
-        body += f"\n.option reltol={TWO_TONE_RELTOL:g}\n"
-        control = f"""
-save v(rfp) v(rfn)
-{TWO_TONE_TRAN}
-wrdata quad_two_tone.txt v(rfp) v(rfn)
-"""
-        text = self.deck("Sirmix block run: quad and output pair, two tones from the IF stage source",
-                         ("lo_bias", "quad", "out_pair"), body, control)
-        self.simulate("quad_two_tone", text)
+        self.simulate("quad_two_tone", TONE_PEAK=f"{amplitude / 2:.6e}", LOW_HZ=f"{self.if_hz:.6e}",
+                      HIGH_HZ=f"{high_hz:.6e}", **self.thevenin(stage))
         low, high = chain_cubic(self.folder / "quad_two_tone.txt", amplitude, self.lo_hz, self.if_hz, high_hz)
 
         # The model holds no memory, so C3 takes the part of the two third-order lines in phase with a cubic. It
@@ -676,53 +580,8 @@ wrdata quad_two_tone.txt v(rfp) v(rfn)
 
     # RUN 4
     def trim(self):
-        def alter_code(code):
-            bits = [(code >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
-            return "\n".join(f"alter vt{bit} dc = {self.vdd * level:.6e}"
-                             for bit, level in zip(range(TRIM_BITS - 1, -1, -1), bits))
-
-        difference = "v(xdut.xtop.if_outp) - v(xdut.xtop.if_outn)"
-        body = f"""
-{whole_circuit()}
-
-* IF PINS SHORTED THROUGH THE SOURCE, LO OFF
-VIF ifa ifb dc 0
-{self.drive_lines("RIFA", "RIFB")}
-VLOP loa 0 dc 0
-VLON lob 0 dc 0
-{self.drive_lines("RLOA", "RLOB", "IREF", "RREF", "CLP", "CLN")}
-{self.trim_word(64)}
-"""
-        control = f"""
-save v(xdut.xtop.if_outp) v(xdut.xtop.if_outn)
-op
-let out_64 = {difference}
-print out_64
-
-* DC GAIN AT CODE 64
-alter vif dc = 1m
-op
-let out_plus = {difference}
-print out_plus
-alter vif dc = -1m
-op
-let out_minus = {difference}
-print out_minus
-alter vif dc = 0
-
-* CODES 32 AND 96
-{alter_code(32)}
-op
-let out_32 = {difference}
-print out_32
-{alter_code(96)}
-op
-let out_96 = {difference}
-print out_96
-"""
-        text = self.deck("Sirmix block run: trim operating points on the whole circuit", (), body, control)
-        found = printed_values(self.simulate("trim_op", text),
-                               ("out_64", "out_plus", "out_minus", "out_32", "out_96"), "trim_op.log")
+        text = self.simulate("trim_op", VDD=f"{self.vdd:.6e}")
+        found = printed_values(text, ("out_64", "out_plus", "out_minus", "out_32", "out_96"), "trim_op.log")
         return trim_terms(**found)
 
     # ALL RUNS

@@ -1,0 +1,4 @@
+Block run with a placeholder in lower case
+.include @HEADER@
+.param if_hz=@if_hz@
+.end
