@@ -156,16 +156,6 @@ def test_every_deck_is_filled_by_its_run(tmp_path, monkeypatch):
     assert "XW7 if_outp 0 cparasitic c=17f" in (tmp_path / "quad_tran.sp").read_text()
 
 
-def test_every_transient_runs_on_klu():
-    transients = []
-    for path in model_blocks.DECKS.glob("*.sp"):
-        lines = [line.strip().lower() for line in path.read_text().splitlines()]
-        if any(line.startswith("tran ") for line in lines):
-            transients.append(path.stem)
-            assert ".option klu" in lines, path.name
-    assert sorted(transients) == ["mixer_lo7", "quad_tran", "quad_two_tone"]
-
-
 def test_unknown_net_or_drive_element_fails(tmp_path):
     runner = model_blocks.Runner(tmp_path, CASES / "header.spice", CASES / "cells.spice")
     with pytest.raises(model_blocks.InputError, match="VBS"):

@@ -1,8 +1,6 @@
 Sirmix block run: IF stage with the quad gates at VSS
 .include @HEADER@
 .include @NETLIST@
-* No KLU here: at ss_cold it found the sweep's matrix singular twice before gmin stepping, which the log check
-* refuses. The default solver costs no more on these short analyses.
 .include @CIRCUIT@/if_stage.sp
 .include @CIRCUIT@/quad.sp
 

@@ -1,7 +1,6 @@
 Sirmix whole circuit at 7 dBm LO, code 64
 .include @HEADER@
 .include @NETLIST@
-.option klu
 @TOP_LEVELS@
 
 * DEVICE

@@ -1,7 +1,6 @@
 Sirmix block run: quad between the IF stage source and the output pair
 .include @HEADER@
 .include @NETLIST@
-.option klu
 .include @CIRCUIT@/lo_bias.sp
 .include @CIRCUIT@/quad.sp
 .include @CIRCUIT@/out_pair.sp

@@ -1,7 +1,6 @@
 Sirmix block run: quad and output pair, two tones from the IF stage source
 .include @HEADER@
 .include @NETLIST@
-.option klu
 .include @CIRCUIT@/lo_bias.sp
 .include @CIRCUIT@/quad.sp
 .include @CIRCUIT@/out_pair.sp

@@ -1,7 +1,6 @@
 Sirmix block run: trim operating points on the whole circuit
 .include @HEADER@
 .include @NETLIST@
-* No KLU here, as in the IF stage run, since these operating points go to gmin stepping as well.
 @TOP_LEVELS@
 
 * DEVICE
