@@ -7,12 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MIXER_RUN := build/signoff/sirmix.sim.mixer
 COSIM := build/cosim/cal_cosim.vvp
 
-.PHONY: all mixer test pytest signoff convergence netlists plots layout layout-png crossings cosim
+.PHONY: all mixer test pytest signoff convergence netlists plots layout layout-png reduced-core crossings cosim
 
 all: mixer
 
 # MAIN JOB
-mixer: build/layout/core.gds
+mixer: build/layout/core.gds build/reduced/core.spice
 	$(SIGNOFF) sim signoff/sirmix.toml mixer --corner tt
 
 # TESTS AND SIGN-OFF
@@ -21,7 +21,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/layout/core.gds $(COSIM)
+signoff: build/layout/core.gds build/reduced/core.spice $(COSIM)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 # CO-SIMULATION
@@ -33,17 +33,25 @@ $(COSIM): bench/cal_cosim.sv rtl/cal_sar.sv
 	iverilog -g2012 -o $@ bench/cal_cosim.sv rtl/cal_sar.sv
 
 # LAYOUT
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/reduced/core.spice
 
 build/layout/core.gds: layout/core.py layout/rules.py
 	$(LAYOUT_PYTHON) layout/core.py $@
+
+# The benches of the whole circuit take the extracted core with each device's parallel fingers as one instance.
+reduced-core: build/reduced/core.spice
+
+build/reduced/core.spice: build/layout/core.gds tools/reduce_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	mkdir -p $(@D)
+	$(PYTHON) tools/reduce_fingers.py build/extracted/core.spice $@
 
 layout-png: build/layout/core.gds
 	$(PYTHON) tools/layout_png.py build/layout/core.gds doc/img/core_layout.png
 
 # CROSSINGS
 # The shortest bench of each block once at the crossings of bench/crossings.toml, outside CI.
-crossings: build/layout/core.gds
+crossings: build/layout/core.gds build/reduced/core.spice
 	SIGNOFF=$(SIGNOFF) bash tools/crossings.sh
 
 # GENERATED NETLISTS
@@ -99,20 +107,20 @@ OFFSET_SAMPLES := 30
 
 STAMP = { date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git status --short circuit bench layout tools; } > $(1)/stamp.txt
 
-trim-drift: build/layout/core.gds
+trim-drift: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/trim-drift && mkdir -p $(CHARACTERISE)/trim-drift
 	$(call STAMP,$(CHARACTERISE)/trim-drift)
 	$(SIGNOFF) sim $(CHARACTERISATION) trim_drift --corner tt --samples 0 --out $(CHARACTERISE)/trim-drift/nominal -j 1
 	$(SIGNOFF) sim $(CHARACTERISATION) trim_drift --corner tt --samples 3 --out $(CHARACTERISE)/trim-drift/mismatch -j 3
 	$(PYTHON) tools/characterise.py trim-drift $(CHARACTERISE)/trim-drift --samples 3
 
-trim-curve: build/layout/core.gds
+trim-curve: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/trim-curve && mkdir -p $(CHARACTERISE)/trim-curve
 	$(call STAMP,$(CHARACTERISE)/trim-curve)
 	$(SIGNOFF) sim $(CHARACTERISATION) trim_curve --corner tt,ss_cold,ff_cold --samples 0 --out $(CHARACTERISE)/trim-curve/run -j 3
 	$(PYTHON) tools/characterise.py trim-curve $(CHARACTERISE)/trim-curve --corners tt,ss_cold,ff_cold
 
-ft-sweep: build/layout/core.gds
+ft-sweep: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/ft-sweep && mkdir -p $(CHARACTERISE)/ft-sweep
 	$(call STAMP,$(CHARACTERISE)/ft-sweep)
 	$(SIGNOFF) sim $(CHARACTERISATION) ft_sweep --corner tt --samples 0 --at code=$(FT_CODES) --out $(CHARACTERISE)/ft-sweep/run -j 3
@@ -123,26 +131,28 @@ ft-sweep: build/layout/core.gds
 FT_IF_CORNER := ss_cold
 FT_IF_CODE_OFFSETS := -2,-1,0,1
 FT_IF_SCALES := 0,0.501,1
+FT_IF_JOBS ?= 6
 
-ft-if-level: build/layout/core.gds
+ft-if-level: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/ft-if-level && mkdir -p $(CHARACTERISE)/ft-if-level
 	$(call STAMP,$(CHARACTERISE)/ft-if-level)
 	$(SIGNOFF) sim $(CHARACTERISATION) ft_if_level --corner $(FT_IF_CORNER) --samples 2 --at code_offset=$(FT_IF_CODE_OFFSETS) \
-		--at if_scale=$(FT_IF_SCALES) --out $(CHARACTERISE)/ft-if-level/run -j 6
+		--at if_scale=$(FT_IF_SCALES) --out $(CHARACTERISE)/ft-if-level/run -j $(FT_IF_JOBS)
 	for sample in 1 2; do \
 	  $(PYTHON) tools/characterise.py ft-if-level $(CHARACTERISE)/ft-if-level --corner $(FT_IF_CORNER) --sample $$sample \
-	    --code-offsets=$(FT_IF_CODE_OFFSETS) --if-scales $(FT_IF_SCALES) | tee $(CHARACTERISE)/ft-if-level/sample_$$sample.txt || exit 1; \
+	    --code-offsets=$(FT_IF_CODE_OFFSETS) --if-scales $(FT_IF_SCALES) > $(CHARACTERISE)/ft-if-level/sample_$$sample.txt || exit 1; \
+	  cat $(CHARACTERISE)/ft-if-level/sample_$$sample.txt; \
 	done
 
 # The halved step runs at the lower level alone, where the third-order lines lie deepest.
-iip3-check: build/layout/core.gds
+iip3-check: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/iip3 && mkdir -p $(CHARACTERISE)/iip3
 	$(call STAMP,$(CHARACTERISE)/iip3)
 	$(SIGNOFF) sim $(CHARACTERISATION) iip3 --corner tt --samples 0 --at level_dbm=$(IIP3_LEVELS) --at step_ps=5 --out $(CHARACTERISE)/iip3/run -j 2
 	$(SIGNOFF) sim $(CHARACTERISATION) iip3 --corner tt --samples 0 --at level_dbm=$(IIP3_FINE_LEVEL) --at step_ps=2.5 --out $(CHARACTERISE)/iip3/fine -j 1
 	$(PYTHON) tools/characterise.py iip3 $(CHARACTERISE)/iip3 --levels=$(IIP3_LEVELS) --step 5 --fine-step 2.5
 
-noise: build/layout/core.gds
+noise: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/noise && mkdir -p $(CHARACTERISE)/noise
 	$(call STAMP,$(CHARACTERISE)/noise)
 	$(SIGNOFF) sim $(CHARACTERISATION) noise_check --corner tt --samples 0 --out $(CHARACTERISE)/noise/check -j 1
@@ -150,7 +160,7 @@ noise: build/layout/core.gds
 	$(PYTHON) tools/characterise.py noise $(CHARACTERISE)/noise
 
 # The extracted netlist draws other samples than the schematic, so the two spreads are compared by an F-test.
-offset-spread: build/layout/core.gds
+offset-spread: build/layout/core.gds build/reduced/core.spice
 	rm -rf $(CHARACTERISE)/offset-spread && mkdir -p $(CHARACTERISE)/offset-spread
 	$(call STAMP,$(CHARACTERISE)/offset-spread)
 	$(SIGNOFF) sim $(CHARACTERISATION) offset --corner tt --samples $(OFFSET_SAMPLES) --out $(CHARACTERISE)/offset-spread/extracted -j 2
@@ -165,7 +175,7 @@ CALIBRATED_FT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 CALIBRATED_FT_SAMPLES := 10
 .PHONY: calibration-step calibrated-ft-record calibration-plot
 
-calibration-step: build/layout/core.gds $(COSIM)
+calibration-step: build/layout/core.gds build/reduced/core.spice $(COSIM)
 	rm -rf $(CHARACTERISE)/calibration-step && mkdir -p $(CHARACTERISE)/calibration-step
 	$(call STAMP,$(CHARACTERISE)/calibration-step)
 	for step in $(CALIBRATION_STEPS_PS); do \
@@ -174,7 +184,7 @@ calibration-step: build/layout/core.gds $(COSIM)
 	done
 	$(PYTHON) tools/characterise.py calibration-step $(CHARACTERISE)/calibration-step --steps $(subst $(space),$(comma),$(CALIBRATION_STEPS_PS))
 
-calibrated-ft-record: build/layout/core.gds $(COSIM)
+calibrated-ft-record: build/layout/core.gds build/reduced/core.spice $(COSIM)
 	rm -rf $(CHARACTERISE)/calibrated-ft && mkdir -p $(CHARACTERISE)/calibrated-ft
 	$(call STAMP,$(CHARACTERISE)/calibrated-ft)
 	$(SIGNOFF) sim signoff/sirmix.toml calibrated_ft --corner $(CALIBRATED_FT_CORNERS) --samples $(CALIBRATED_FT_SAMPLES) \
@@ -205,7 +215,7 @@ datasheet-plots:
 # its OpenROAD flow, whose outputs stay in build/flow.
 .PHONY: logic-check flow
 
-logic-check: build/layout/core.gds
+logic-check: build/layout/core.gds build/reduced/core.spice
 	$(SIGNOFF) sim signoff/sirmix.toml logic --corner tt --out build/logic-check -j 1
 
 flow:

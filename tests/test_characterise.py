@@ -21,7 +21,7 @@ def make_run(folder, log=None, sample=0, title=TT_TITLE, extracted=True, temp=27
     folder.mkdir(parents=True, exist_ok=True)
     library = LIBRARY + "_mismatch" * bool(sample)
     (folder / "run.sp").write_text(f"{title}\n{library}\n.option seed={sample or 1} reltol=1e-4\n.temp {temp}\n")
-    mark = characterise.EXTRACTED_MARK if extracted else "* core"
+    mark = "* core, extracted by the project\n* core" if extracted else "* core"
     (folder / "cells.spice").write_text(f"* The cells of bench\n{mark}\n")
     if log is not None:
         shutil.copy(CASES / log, folder / "run.log")
@@ -284,7 +284,7 @@ def test_ft_if_level_table(tmp_path, capsys):
     argv = ["ft-if-level", str(tmp_path), "--corner", "ss_cold", "--sample", "1", "--code-offsets=-1,0",
             "--if-scales", "0,1"]
     assert characterise.main(argv) == 0
-    rows = read_csv(tmp_path / "ft_if_level.csv")
+    rows = read_csv(tmp_path / "ft_if_level_sample_1.csv")
     assert rows[0] == ["code", "if_dbm", "if_out_dc_rest_mv", "if_out_dc_mv", "leak_mv", "ft_dbc"]
     rest_83, rest_84, full_83, full_84 = rows[1:]
     assert rest_83[:2] == ["83", "rest"] and full_84[:2] == ["84", "-20.0"]

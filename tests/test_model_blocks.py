@@ -50,6 +50,15 @@ def test_views_from_the_netlist_comments():
     assert model_blocks.cell_views(CASES / "schematic_core.spice")["core"] == "schematic"
 
 
+def test_project_extraction_counts_as_extracted(tmp_path):
+    text = (CASES / "cells.spice").read_text().replace("* core, extracted by Magic",
+                                                        "* core, extracted by the project\n* core")
+    (tmp_path / "cells.spice").write_text(text)
+    assert model_blocks.cell_views(tmp_path / "cells.spice")["core"] == "extracted"
+    (tmp_path / "cells.spice").write_text(text.replace("* core, extracted by the project\n* core\n", "* core\n"))
+    assert model_blocks.cell_views(tmp_path / "cells.spice")["core"] == "schematic"
+
+
 @pytest.mark.parametrize("name", ["no_rfn_capacitance.spice", "no_rfn_net.spice", "garbled_capacitor.spice",
                                   "schematic_core.spice", "absent.spice"])
 def test_bad_netlist_fails(name):

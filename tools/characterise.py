@@ -17,7 +17,7 @@ InputError = tones.InputError
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"\s*(?:const\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*\Z")
 LISTED_LINE = re.compile(rf"\s*(\S.*?)\s*=\s*({NUMBER})\s*\Z")
-EXTRACTED_MARK = "* core, extracted by Magic"
+EXTRACTED_MARK = re.compile(r"(?m)^\* core, extracted by (Magic|the project)$")
 CORNERS = Path(__file__).resolve().parent.parent / "signoff" / "corners.limits.toml"
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -95,7 +95,7 @@ def check_run(folder, corner, sample=0, extracted=True):
     seeds = re.findall(r"(?m)^\.option seed=(\d+)\b", "\n".join(deck))
     if sample and seeds != [str(sample)]:
         raise InputError(f"{folder}: seed {','.join(seeds) or 'none'}, expected {sample}")
-    if extracted and EXTRACTED_MARK not in read_text(folder / "cells.spice"):
+    if extracted and not EXTRACTED_MARK.search(read_text(folder / "cells.spice")):
         raise InputError(f"{folder}: cells.spice holds no extracted core")
 
 
@@ -329,7 +329,7 @@ def ft_if_level(out, corner, sample, codes, levels):
         rows.append([run["code"], "rest" if level is None else f"{level:.1f}", f"{run['static_mv']:.4f}",
                      f"{run['running_mv']:.4f}", f"{run['leak_mv']:.4f}", f"{ft_dbc:.2f}"])
     header = ["code", "if_dbm", "if_out_dc_rest_mv", "if_out_dc_mv", "leak_mv", "ft_dbc"]
-    write_csv(Path(out) / "ft_if_level.csv", header, rows)
+    write_csv(Path(out) / f"ft_if_level_sample_{sample}.csv", header, rows)
     for row in rows:
         print(f"code {row[0]}, IF {row[1]}: IF_OUT DC {row[2]} mV at rest, {row[3]} mV over the window, "
               f"leak {row[4]} mV, {row[5]} dBc")
@@ -602,7 +602,7 @@ def variance_test(first, second):
 
 def offset_rows(folder, sample, extracted):
     check_run(folder, "tt", sample, extracted)
-    if not extracted and EXTRACTED_MARK in read_text(Path(folder) / "cells.spice"):
+    if not extracted and EXTRACTED_MARK.search(read_text(Path(folder) / "cells.spice")):
         raise InputError(f"{folder}: cells.spice holds the extracted core, not the schematic")
     source = Path(folder) / "run.log"
     found = figures(run_log(folder), source)

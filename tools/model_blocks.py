@@ -69,7 +69,8 @@ FAILURES = (InputError, coupling.InputError, tones.InputError)
 # NETLIST READING
 
 def cell_views(path):
-    # The sign-off tool marks a drawn cell by a comment line "* NAME, extracted by Magic" above its .subckt.
+    # The sign-off tool marks a drawn cell by a comment line "* NAME, extracted by Magic" above its .subckt, or
+    # "extracted by the project" for a netlist of our own, with its own comment lines in between.
     try:
         lines = Path(path).read_text(encoding="ascii").splitlines()
     except OSError as error:
@@ -78,20 +79,20 @@ def cell_views(path):
         raise InputError(f"{path}: not a text netlist") from None
 
     views = {}
-    label = None
+    labels = []
     for line in lines:
         fields = line.split()
         if line.startswith("*"):
-            label = line[1:].strip()
+            labels.append(line[1:].strip().lower())
         elif fields and fields[0].lower() == ".subckt":
             if len(fields) < 2:
                 raise InputError(f"{path}: .subckt with no name")
             name = fields[1].lower()
-            extracted = label is not None and label.lower().startswith(f"{name}, extracted")
+            extracted = any(label.startswith(f"{name}, extracted by ") for label in labels)
             views[name] = "extracted" if extracted else "schematic"
-            label = None
+            labels = []
         elif line.strip():
-            label = None
+            labels = []
     if not views:
         raise InputError(f"{path}: no subcircuits")
     return views
