@@ -356,3 +356,114 @@ The trim bench now sweeps the code as a DC source, with the seven bit levels tak
 code starts from the last one's solution: 11.6 CPU-s against 41.2 at tt, with the same range and steps to 1 nV at tt
 and at ss_cold on two mismatch samples. The other benches keep the whole circuit, the comparator included, since the
 product is judged as built. The CI times with this are in the README.
+
+20. The idle comparator sent every operating point to gmin stepping
+-------------------------------------------------------------------
+
+With all its pins low, as every bench but its own ties them, the comparator of note 16 left four nodes between two
+off devices: GXM (XGX3 and XGX4), CKN (XCK1 and XCK2), TAIL (XMT and the clamped input pair) and QE (XSR7 and XSR9).
+The kit's PSP and r3_cmc models limit no voltage, so from the all-zero start such a node comes out of the first Newton
+solve at about 1e10 V. That is the r3_cmc warning ``V(i1,c) voltage is greater than specified by vmax``: it named
+the comparator's tail resistor XRT first, and once one node had run away every rppd of the circuit reported it.
+Dynamic gmin stepping then completed each operating point.
+
+The comparator was rebuilt with no series stack left in its idle paths (61 MOS to 58):
+
+- EN is inverted twice, to ENB and ENH. ENH supplies the two switch gate drivers, and ENB pulls both gates to VSS
+  while idle.
+- The clock gate discharges CKB into ENB, which sits at VDD while idle, so a running CK neither moves CKB nor draws
+  current.
+- Two 1 um NMOS in series, on OPB and ONB, open the tail when the first latch output rises, in place of the four
+  devices around UND.
+- A PMOS on ENH holds TAIL while idle. Tied to VSS instead, the 16 um pair leaked 172 nA at ff_hot_lowv against the
+  100 nA row.
+- The first buffer inverters pull down into CKB, so OPB and ONB stay high in reset whatever the latch does. With the
+  floating nodes gone the ss corners still went to gmin stepping, and removing blocks one at a time traced it to the
+  loop from the latch through the tail cut back to the D nodes, which this opens in an operating point.
+- A first cut took OUT from the set-reset latch node itself and dropped the output inverter. Three of fifteen
+  mismatch runs of the comparator bench then stopped on a time step too small at the quad's output node, and tt
+  sample 1 ran again with the inverter back. It stays.
+
+Operating points of the whole circuit (the trim bench's circuit, code 64, two operating points a corner, sparse
+solver, iterations from ``rusage totiter``):
+
+============  ==========================  ==========================
+Corner        Note 16 comparator          This comparator
+============  ==========================  ==========================
+tt            gmin in 2 of 2, 219 + 316   none, 25 + 25
+ss_cold       2 of 2, 303 + 286           none, 85 + 64
+ss_hot        2 of 2, 253 + 256           none, 53 + 71
+ff_cold       2 of 2, 293 + 255           none, 29 + 29
+ff_hot_lowv   2 of 2, 220 + 244           none, 55 + 79
+ff_hot_highv  1 of 2, 230 + 99            none, 24 + 24
+ss_bcs        2 of 2, 331 + 288           none, 54 + 27
+ff_wcs        2 of 2, 362 + 234           none, 24 + 24
+============  ==========================  ==========================
+
+In the feedthrough bench with KLU (nominal, eight corners, run on 2026-12-25 at 19:40 UTC with the comparator and the
+DAC of notes 20 and 21) 63 of its 64 operating points converged directly and none printed the vmax warning. The one
+left is the operating point at code 96 at ss_cold, which gmin stepping completes.
+
+21. One inverter a bit fewer in the DAC's code mux
+--------------------------------------------------
+
+Each bit of the code mux of note 13's calibration was a pair of transmission gates followed by two inverters, so that
+the OUTP switch took the second inverter's output. The transmission gates now drive the OUTP switch's gate
+themselves, and one inverter drives the OUTN switch, which takes the DAC from 85 to 71 MOS. The gates are static
+while mixing, and the calibration code changes once a clock. The trim figures did not move (tt: 20.297 mV range,
+0.3224 and 0.3217 mV steps, as before).
+
+The trim bench's DC sweep of the code now meets a few code steps that its Newton iterations do not settle from the
+last code's solution: gmin stepping completes them, once at ss_cold and twice at ss_bcs, where the runaway also prints
+the vmax warning on the core's and the DAC's resistors. With the first release's mux the same sweep at ss_bcs needed
+none (2.25 against 3.59 CPU-s). Each of the sweeps from code 0 to 3, 30 to 34, 62 to 65 and 94 to 98 converges on its
+own, so the step that fails depends on where the sweep comes from, and we did not trace it further. The sweep's
+figures are those of the whole sweep and of the operating points alike, since every point is solved to the same
+tolerance. We keep the smaller mux, which saves about 7 % of every time point of every whole-circuit transient.
+
+22. The core's end dummies were devices
+---------------------------------------
+
+The IF pair's four end units and the output pair's two were drawn as shorted transistors. Magic extracted all 24
+fingers, and every whole-circuit transient evaluated them at each of its 26,000 time points. Each dummy is now drawn
+as its gate fingers and strap over field, tied to VSS on the ring, with no active area under them, where the dummy's
+fingers were and with the same width, pitch, end caps and strap.
+
+- Every unit already had its own active island, with 0.6 um of STI to the next. The dummies never shared diffusion
+  with A or B, so the distance from each gate to its own diffusion edge is unchanged.
+- The dummy's job was the poly around the outer fingers. The stripes keep the nearest poly 1.28 um from the outer
+  finger, as between units. One stripe at the finger pitch could not be drawn, since the outer diffusion is 0.34 um
+  wide and poly must keep 0.07 um from active (Gat.d).
+- In the IF pair A and B each face one row end, mirrored between the rows, so the wider STI at the ends (about 5 um to
+  the ring) acts on both alike and the common centroid holds.
+- In the output pair (D A B B A D) only the A units face the ends, so the wider STI is a small systematic difference
+  on one outer finger of each A unit. The models do not carry it. The pair is AC-coupled and shares one bias, so no DC
+  or trim figure depends on it.
+- A first draft ran the Metal2 source strap out to the ring, beside IFN and GP, and added 0.5 fF from IFN to VSS and
+  0.12 fF from GP to VSS. The sources now reach the ring through a via and a short Metal1 bridge, and each stripe's
+  strap drops straight down to it.
+
+The core extracts 65 devices instead of 89, with the same sizes and junction areas and every capacitance within
+0.04 fF. Its rows did not move (IF gain 3.219 to 4.640 V/V, coupling imbalance 0.0 fF, the layout fault caught at
+0.2032 fF), and neither did the mixer and feedthrough figures at tt (12.107 dB, 2.609 mW, -51.930 dBc at code 64).
+
+23. Parallel fingers as one instance
+------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn core's ten transistors were 65 instances, each
+evaluated at every time point. ``tools/reduce_fingers.py`` writes the extracted netlist again with each group of
+fingers that share gate, bulk, drain and source nets (in either order), width and length as one instance with m, its
+junction areas and perimeters the fingers' mean. The sign-off simulates that netlist in every whole-circuit bench
+(``extracted`` in the configurations), and every capacitor of the extraction is kept.
+
+The kit's model multiplies every current, charge and junction by m and draws one mismatch sample for the m-fold
+area, so the instance is exactly its fingers for the nominal figures and has the right sigma for their sum under
+mismatch. At tt, eight 5/0.26 um fingers and one instance with m = 8 gave the same drain current and the same drain
+and gate admittance to ten digits from 10 MHz to 2.4 GHz, and the feedthrough bench gave the same wanted tone
+(0.34219 V) and code-64 leak (0.84195 uV) in 57 against 90 CPU-s. The width mismatch term (4 nm absolute) is drawn
+once for the instance instead of once a finger, a second-order change next to the threshold term.
+
+A multi-finger instance with the total width and ng would not serve. PSP gave it about a fifth less gate-drain
+capacitance than the same fingers drawn apart (at 2.4 GHz, 29 against 36 fF for the IF device). The schematic writes
+its devices that way, so part of the 0.9 to 1.6 dB of gain that the README puts down to the extracted wiring may come
+from the model's treatment of fingers. That share was not measured.
