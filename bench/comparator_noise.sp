@@ -66,8 +66,8 @@ REN enb en 1k
 
 * INTEGRATOR HOLD
 * For .noise the integration nodes are held at their mid-window level and their currents are read as voltages by
-* H1 to H4. The tail-cut gates (OPB and ONB) are held high, as they are until the latch decides. The hold resistors
-* are open in the transient and noiseless.
+* H1 to H4. The tail-cut gates are held high, as they are until the latch decides. The hold resistors are open in
+* the transient and noiseless.
 VH1 hold1 0 dc 0.9
 VH2 hold2 0 dc 0.9
 VS1 hold1 s1 0
@@ -85,13 +85,11 @@ RH4 s4 xalone.d2 1e12 noisy=0
 H3 n3 0 VS3 1
 H4 n4 0 VS4 1
 VHU holdu 0 dc {vdd}
-RHU1 holdu xcmp.opb 1e12 noisy=0
-RHU2 holdu xcmp.onb 1e12 noisy=0
-RHU3 holdu xalone.opb 1e12 noisy=0
-RHU4 holdu xalone.onb 1e12 noisy=0
+RHU1 holdu xcmp.und 1e12 noisy=0
+RHU2 holdu xalone.und 1e12 noisy=0
 
 .control
-save v(ck) v(ifop) v(ifon) v(xcmp.d1) v(xcmp.d2) v(xcmp.outp) v(xcmp.outn) v(xcmp.opb) v(xcmp.onb) v(vdd) i(vs1) i(vs2) i(vs3) i(vs4)
+save v(ck) v(ifop) v(ifon) v(xcmp.d1) v(xcmp.d2) v(xcmp.outp) v(xcmp.outn) v(xcmp.und) v(vdd) i(vs1) i(vs2) i(vs3) i(vs4)
 save v(n1) v(n2) v(n3) v(n4)
 
 * INTEGRATION WINDOW
@@ -106,8 +104,7 @@ let split = abs(v(xcmp.outp) - v(xcmp.outn))
 let start_level = supply - 20m
 meas tran window_start when dcm=$&start_level fall=1 td=40n
 meas tran window_split when split=0.1 rise=1 td=40n
-let cut = min(v(xcmp.opb), v(xcmp.onb))
-meas tran window_cut when cut=$&half_supply fall=1 td=40n
+meas tran window_cut when v(xcmp.und)=$&half_supply fall=1 td=40n
 let window_end = min(window_split, window_cut)
 meas tran dcm_end find dcm at=$&window_end
 set last = $curplot
@@ -131,8 +128,6 @@ alter rh4 resistance = 1m
 alter vhu dc = $&supply
 alter rhu1 resistance = 1m
 alter rhu2 resistance = 1m
-alter rhu3 resistance = 1m
-alter rhu4 resistance = 1m
 
 * TRANSCONDUCTANCE
 save all

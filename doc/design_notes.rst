@@ -367,42 +367,48 @@ solve at about 1e10 V. That is the r3_cmc warning ``V(i1,c) voltage is greater t
 the comparator's tail resistor XRT first, and once one node had run away every rppd of the circuit reported it.
 Dynamic gmin stepping then completed each operating point.
 
-The comparator was rebuilt with no series stack left in its idle paths (61 MOS to 58):
+A first lean cut (58 MOS) rebuilt the enable decoding, the clock gate, the tail cut and the set-reset latch at once.
+Its operating points converged directly at all eight corners, but its decisions kept a memory at ff_cold. The
+hysteresis read 0.115 to 0.177 mV on three mismatch samples against the 0.05 mV row, and 0.012 to 0.105 mV without
+mismatch depending on small changes to the bench, and two of three samples gave a wrong decision 77 uV from the
+trip point. We did not trace which of its changes did it. The comparator of note 16 was taken up again, with only
+these changes (61 MOS to 62):
 
-- EN is inverted twice, to ENB and ENH. ENH supplies the two switch gate drivers, and ENB pulls both gates to VSS
-  while idle.
-- The clock gate discharges CKB into ENB, which sits at VDD while idle, so a running CK neither moves CKB nor draws
-  current.
-- Two 1 um NMOS in series, on OPB and ONB, open the tail when the first latch output rises, in place of the four
-  devices around UND.
-- A PMOS on ENH holds TAIL while idle. Tied to VSS instead, the 16 um pair leaked 172 nA at ff_hot_lowv against the
+- The switch gate drivers take their supply from ENH, a second inverter on ENB, and ENB pulls both gates to VSS while
+  idle, in place of two stacked gates.
+- A minimum NMOS on ENB holds the clock gate's middle node CKN at VSS while idle, where a running CK puts it as well.
+- A PMOS on EN holds TAIL at VDD while idle. Tied to VSS, the 16 um pair leaked 172 nA at ff_hot_lowv against the
   100 nA row.
-- The first buffer inverters pull down into CKB, so OPB and ONB stay high in reset whatever the latch does. With the
-  floating nodes gone the ss corners still went to gmin stepping, and removing blocks one at a time traced it to the
-  loop from the latch through the tail cut back to the D nodes, which this opens in an operating point.
-- A first cut took OUT from the set-reset latch node itself and dropped the output inverter. Three of fifteen
-  mismatch runs of the comparator bench then stopped on a time step too small at the quad's output node, and tt
-  sample 1 ran again with the inverter back. It stays.
+- The set-reset latch's clear needs no series PMOS: XSR10, now 0.3 um, outruns the two pull-ups in series if EN falls
+  with Q high.
+- The first buffer inverters pull down into CKB, so OPB and ONB stay high in reset whatever OUTP and OUTN do. With
+  the other changes alone, the operating points at tt and at the ss corners still went to gmin stepping, and this one
+  brought them in.
 
-Operating points of the whole circuit (the trim bench's circuit, code 64, two operating points a corner, sparse
-solver, iterations from ``rusage totiter``):
+The comparator rows (``signoff sim signoff/sirmix.toml comparator comparator_noise``, five corners, nominal and three
+samples) and the calibration rows (five corners, ten samples) were all met before the change was taken (figures in
+the README's CI run). At ff_cold the hysteresis reads 0.004 to 0.011 mV.
 
-============  ==========================  ==========================
-Corner        Note 16 comparator          This comparator
-============  ==========================  ==========================
-tt            gmin in 2 of 2, 219 + 316   none, 25 + 25
-ss_cold       2 of 2, 303 + 286           none, 85 + 64
-ss_hot        2 of 2, 253 + 256           none, 53 + 71
-ff_cold       2 of 2, 293 + 255           none, 29 + 29
-ff_hot_lowv   2 of 2, 220 + 244           none, 55 + 79
-ff_hot_highv  1 of 2, 230 + 99            none, 24 + 24
-ss_bcs        2 of 2, 331 + 288           none, 54 + 27
-ff_wcs        2 of 2, 362 + 234           none, 24 + 24
-============  ==========================  ==========================
+Operating points of the whole circuit (the feedthrough bench's circuit at code 64 with the IF pins at 0 and at
++1 mV, the extracted core with reduced fingers, KLU; iterations from ``rusage totiter``):
 
-In the feedthrough bench with KLU (nominal, eight corners, run on 2026-12-25 at 19:40 UTC with the comparator and the
-DAC of notes 20 and 21) 63 of its 64 operating points converged directly and none printed the vmax warning. The one
-left is the operating point at code 96 at ss_cold, which gmin stepping completes.
+============  ====================================  ==================================
+Corner        Note 16 comparator (sparse solver)    This comparator (KLU)
+============  ====================================  ==================================
+tt            gmin in 2 of 2, 219 + 316             gmin in 1 of 2, 42 + 157
+ss_cold       2 of 2, 303 + 286                     none, 48 + 45
+ss_hot        2 of 2, 253 + 256                     none, 65 + 41
+ff_cold       2 of 2, 293 + 255                     none, 27 + 27
+ff_hot_lowv   2 of 2, 220 + 244                     none, 38 + 38
+ff_hot_highv  1 of 2, 230 + 99                      none, 30 + 30
+ss_bcs        2 of 2, 331 + 288                     none, 52 + 59
+ff_wcs        2 of 2, 362 + 234                     none, 27 + 27
+============  ====================================  ==================================
+
+The left column was taken on the trim bench's circuit as it stood before notes 21 to 23 (two inverters a bit in the DAC,
+the dummies extracted as devices, every finger apart). The one left on the
+right is the operating point at tt with +1 mV at the IF pins, which converges directly with the sparse solver (54 +
+42 iterations) and goes to gmin stepping with KLU. No run printed the vmax warning.
 
 21. One inverter a bit fewer in the DAC's code mux
 --------------------------------------------------
