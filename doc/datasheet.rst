@@ -128,11 +128,13 @@ at four corners of our own: ff_hot_lowv and ff_hot_highv (ff, 85 C, best-case pa
 ss_bcs (ss, 1.08 V, 85 C, best-case passives), which holds the least gain, and ff_wcs (ff, 1.32 V, -20 C, worst-case
 passives), which holds the largest drain peak. Feedthrough rows take the worst of ten fixed-seed mismatch samples.
 
-The transistor and model figures come from the sign-off run in CI started on 2026-12-25 at 12:19 UTC on commit 6d5fd0d
-(two cores), which the CI run on 8 cores of the README repeated. "Extracted" means the drawn core from its extracted
-netlist (capacitance only) with bias, trim DAC, comparator and tank as schematics with estimated wiring loads. The
-sign-off's own table labels these rows "on the schematic", because three of the four cells are not drawn, while each
-run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``.
+The transistor and model figures come from the sign-off run in CI started on 2026-12-25 at 20:46 UTC on commit
+0efd82a (8 cores), named in the README. "Extracted" means the drawn core from its extracted netlist (capacitance only),
+with each transistor's parallel fingers as one instance, and bias, trim DAC, comparator and tank as schematics with
+estimated wiring loads. The sign-off's own table labels these rows "on the schematic", because three of the four
+cells are not drawn, while each run folder's ``cells.spice`` begins the core with ``* core, extracted by the
+project``. The figures under mismatch come from other draws than in the earlier releases, since the kit draws each
+instance's mismatch in netlist order and the DAC, the comparator and the core now hold other instances.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,7 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - 8.00
      - 13.51
      - 8.30
-     - 10.55
+     - 10.54
      - 7.00
      - 14.22
      - extracted
@@ -164,7 +166,7 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - at most 3
      - 0.20
      - 0.15
-     - 0.20
+     - 0.21
      - 0.16
      - 0.21
      - 0.25
@@ -184,10 +186,10 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - LO feedthrough after trim, worst of 10 samples (dBc)
      - at most -30
-     - -43.0
-     - -37.1
-     - -41.8
-     - -44.1
+     - -41.2
+     - -36.5
+     - -39.2
+     - -43.5
      -
      -
      -
@@ -195,7 +197,7 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - LO feedthrough before trim, worst of 10 samples (dBc)
      - stretch, at most -20
-     - -18.4
+     - -21.0
      -
      -
      -
@@ -239,47 +241,47 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - Trim range under mismatch, least of 10 (mV)
      - at least 15
-     - 19.05
-     - 16.80
-     - 21.63
-     - 17.79
-     - 21.86
-     - 22.40
+     - 19.11
+     - 16.79
+     - 21.70
+     - 17.84
+     - 21.98
+     - 22.56
      -
      -
      - extracted
    * - Largest trim step under mismatch (mV)
      - at most 0.5
-     - 0.379
-     - 0.354
-     - 0.424
-     - 0.359
-     - 0.424
-     - 0.430
+     - 0.393
+     - 0.360
+     - 0.434
+     - 0.375
+     - 0.437
+     - 0.446
      -
      -
      - extracted
    * - Smallest trim step under mismatch (mV)
      - at least 0
-     - 0.266
-     - 0.231
-     - 0.308
-     - 0.245
-     - 0.312
-     - 0.323
+     - 0.276
+     - 0.237
+     - 0.317
+     - 0.256
+     - 0.322
+     - 0.332
      -
      -
      - extracted
    * - IF loop phase margin (deg)
      - at least 45
-     - 77.8
-     - 79.3
+     - 77.9
+     - 79.4
      - 81.5
-     - 75.8
-     - 81.3
-     - 78.8
+     - 76.0
+     - 81.4
+     - 79.0
      - 83.1
-     - 74.9
+     - 75.2
      - extracted
    * - Start-up settling (us)
      - at most 2
@@ -371,10 +373,10 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - LO feedthrough at the calibrated code, worst of 2 samples (dBc)
      - at most -30; stretch -36
-     - -37.5
-     - -37.1
-     - -38.4
-     - -44.1
+     - -46.5
+     - -43.2
+     - -39.5
+     - -42.1
      -
      -
      -
@@ -382,13 +384,13 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - extracted
    * - IIP3 at the IF pins (dBm)
      - at least -10
-     - -2.98
+     - -2.93
      - -4.97
-     - -3.48
+     - -3.47
      - 0.96
      - -2.37
-     - -3.07
-     - -1.94
+     - -3.10
+     - -1.97
      - -4.26
      - model
    * - Model gain (dB)
@@ -404,28 +406,29 @@ run folder's ``cells.spice`` begins the core with ``* core, extracted by Magic``
      - model
    * - Model gain error against the extracted core (dB)
      - at most 1.5
-     - 0.33
+     - 0.32
      - 0.10
      - 0.27
      - 0.33
      - 0.54
-     - 0.57
+     - 0.56
      - 0.49
-     - 0.13
+     - 0.12
      - model
 
 Every binding row is met. The stretch rows are gain at tt (at least 10 dB), met at 12.11 dB, the feedthrough before
-trim (at most -20 dBc), which one sample of ten misses at -18.4 dBc, and the feedthrough at the calibrated code (at most
--36 dBc), met at -37.1 dBc. The model rows use the model's own block runs at
+trim (at most -20 dBc), met at -21.0 dBc on these ten samples, and the feedthrough at the calibrated code (at most
+-36 dBc), met at -39.5 dBc. The model rows use the model's own block runs at
 each corner and one whole-circuit transient on the extracted core.
 
 .. image:: img/gain_corners.png
 
 .. image:: img/spectrum_tt.png
 
-The spectrum (``make plots``) and the gain plot (``tools/datasheet_plots.py``) come from the same CI run, with the trim
-at code 64 and no mismatch; the trim-curve and feedthrough plots below are the first release's. The wanted tone at 2.40 GHz stands 51.9 dB over the LO at 2.39 GHz, with the image at
-2.38 GHz beside it.
+The spectrum (``make plots``) comes from the same CI run, with the trim at code 64 and no mismatch. The gain plot
+(``tools/datasheet_plots.py``) comes from the CI run on commit 6d5fd0d, whose gains agree with the table to 0.01 dB,
+and the trim-curve and feedthrough plots below are the first release's. The wanted tone at 2.40 GHz stands 52.2 dB over
+the LO at 2.39 GHz, with the image at 2.38 GHz beside it.
 
 Trim
 ----
@@ -438,7 +441,7 @@ The code is found from operating points, never by searching in transients:
 #. Take a third operating point at that code and check the residual.
 
 In the sign-off the feedthrough bench does this on each mismatch sample before its transient, and the worst trimmed
-sample of the forty reads -37.1 dBc (ss_cold). On the chip the start-up calibration below finds the code.
+sample of the forty reads -36.5 dBc (ss_cold) in the CI run named above. On the chip the start-up calibration below finds the code.
 
 .. image:: img/trim_curve.png
 
@@ -507,6 +510,10 @@ drift, since it finds the code again at the conditions of each start.
 
 Start-up calibration
 --------------------
+
+The records of this section that name a commit before 0efd82a were made before the comparator of design note 20 and
+the changes of notes 21 to 23, and on other mismatch draws. The present circuit's calibration and comparator figures
+are the CI figures of the Results table and the README.
 
 The calibration finds the trim code on the chip itself, with the LO off and the IF inputs at rest, and nulls the same
 quantity as the operating points above: the differential DC at the IF stage outputs. It also cancels the DC offset of
@@ -759,11 +766,13 @@ CI runs two samples at each corner (the rows cal_ft and cal_ft_stretch), samples
 Comparator
 ~~~~~~~~~~
 
-``circuit/comparator.sp`` is a double-tail comparator. Four 3/0.5 um NMOS switches swap its inputs, an NMOS pair of
+``circuit/comparator.sp`` is a double-tail comparator (62 MOS). Four 3/0.5 um NMOS switches swap its inputs, an NMOS pair of
 8/0.25 um in weak inversion discharges two 37 fF nodes from VDD, and a PMOS-input latch takes those nodes, cuts the
 tail when it decides and drives a set-reset latch that holds the decision until the next strobe. EN low opens every
-switch, clamps the pair's gates and clears the set-reset latch. Its bench (``bench/comparator.sp``) gives, at the five
-calibration corners:
+switch, clamps the pair's gates, holds the tail at VDD and clears the set-reset latch, and leaves no node between two
+off devices, so that an operating point of the whole circuit needs no gmin stepping at any corner but one (design
+note 20). Its bench (``bench/comparator.sp``) gives, at the five calibration corners, in the CI run named under
+Results:
 
 .. list-table::
    :header-rows: 1
@@ -774,31 +783,31 @@ calibration corners:
      - Where
    * - CK rising to a decision with IF_OUT 77 uV past the trip point
      - at most 12 ns
-     - 11.19 ns
+     - 11.24 ns
      - ss_cold
    * - Trip point at IF_OUT, either swap state, 3 mismatch samples
      - within ±20 mV
-     - 5.96 mV
+     - 12.55 mV
      - ff_hot_lowv
    * - Mean of the two swap states' trip points, what the searches leave
      - within ±0.09 mV
-     - 0.012 mV
+     - 0.007 mV
      - ss_cold
    * - Move of the trip point with the previous decision
      - at most 0.05 mV
      - 0.011 mV
-     - ff_cold
+     - ff_hot_lowv
    * - Latch input against -IF_OUT after a 64-LSB code step and a swap
      - at most 0.1 LSB
      - 0.011 LSB
      - ss_cold
    * - Supply power clocked at 32 MHz
      - at most 5 uW
-     - 3.73 uW
+     - 3.76 uW
      - ff_cold
    * - Supply current with EN low and CK running
      - at most 100 nA
-     - 25.5 nA
+     - 25.3 nA
      - ff_hot_lowv
    * - Idle load on each IF output
      - at most 5 fF
@@ -806,11 +815,11 @@ calibration corners:
      - ff_hot_lowv
    * - Difference of the two idle loads
      - at most 0.15 fF
-     - 3.2e-6 fF
-     - ff_hot_lowv
+     - 4.9e-6 fF
+     - ff_cold
    * - Common-mode path from an IF output to the latch inputs at 4.78 GHz, EN low
      - at most -40 dB
-     - -43.8 dB
+     - -43.9 dB
      - ss_hot
 
 The input common mode runs from 0.38 V (ff_hot_lowv) to 0.50 V (ss_cold). The wiring from the IF outputs along the DAC
@@ -1078,5 +1087,7 @@ Not run
 - The decision noise is a .noise estimate over an integration window, and the calibration benches add it as a seeded
   draw at the IF pins; no transient noise of the transistors was simulated.
 - The comparator's offset and timing were not run at the three other corners of our own.
+- The feedthrough against IF level (``make ft-if-level``, design note 25) was run at ss_cold on two samples only.
+- The idle calibration blocks add 183 % to a whole-circuit mixing run against the aim of 15 % (design note 27).
 - The whole circuit calibrated at 32 MHz only. The clock range down to 8 MHz rests on the logic bench, which has no
   clock period of its own, and on the comparator holding its decision until the next strobe; it was not simulated.

@@ -408,24 +408,36 @@ ff_wcs        2 of 2, 362 + 234                     none, 27 + 27
 The left column was taken on the trim bench's circuit as it stood before notes 21 to 23 (two inverters a bit in the DAC,
 the dummies extracted as devices, every finger apart). The one left on the
 right is the operating point at tt with +1 mV at the IF pins, which converges directly with the sparse solver (54 +
-42 iterations) and goes to gmin stepping with KLU. No run printed the vmax warning.
+42 iterations) and goes to gmin stepping with KLU. None of the sixteen printed the vmax warning. Under mismatch the
+DAC's code mux sends many operating points to gmin stepping again (note 21). The comparator's own bench takes its
+operating points with EN high, where the tail floats in the reset phase, and goes to gmin stepping in every run.
 
 21. One inverter a bit fewer in the DAC's code mux
 --------------------------------------------------
 
-Each bit of the code mux of note 13's calibration was a pair of transmission gates followed by two inverters, so that
-the OUTP switch took the second inverter's output. The transmission gates now drive the OUTP switch's gate
-themselves, and one inverter drives the OUTN switch, which takes the DAC from 85 to 71 MOS. The gates are static
-while mixing, and the calibration code changes once a clock. The trim figures did not move (tt: 20.297 mV range,
-0.3224 and 0.3217 mV steps, as before).
+Each bit of the code mux of the calibration's first cut was a pair of transmission gates followed by two inverters, so
+that the OUTP switch took the second inverter's output. The transmission gates now drive the OUTP switch's gate
+themselves, and one inverter drives the OUTN switch, which takes the DAC from 85 to 71 MOS. The gates are static while
+mixing, and the calibration code changes once a clock. The trim figures did not move (tt: 20.297 mV range, 0.3224 and
+0.3217 mV steps, as before).
 
-The trim bench's DC sweep of the code now meets a few code steps that its Newton iterations do not settle from the
-last code's solution: gmin stepping completes them, once at ss_cold and twice at ss_bcs, where the runaway also prints
-the vmax warning on the core's and the DAC's resistors. With the first release's mux the same sweep at ss_bcs needed
-none (2.25 against 3.59 CPU-s). Each of the sweeps from code 0 to 3, 30 to 34, 62 to 65 and 94 to 98 converges on its
-own, so the step that fails depends on where the sweep comes from, and we did not trace it further. The sweep's
-figures are those of the whole sweep and of the operating points alike, since every point is solved to the same
-tolerance. We keep the smaller mux, which saves about 7 % of every time point of every whole-circuit transient.
+The change costs convergence. Many operating points and DC sweep steps of the whole circuit need gmin stepping
+again, where Newton from the zero start runs away and the core's and the DAC's rppd resistors print the vmax warning:
+
+- Without mismatch, the trim bench's code sweep goes to gmin stepping at a few code steps at the ss corners, where
+  with the first cut's mux the same sweep at ss_bcs needed none. The sweeps from code 0 to 3, 30 to 34, 62 to 65 and
+  94 to 98 each converge on their own, so the step that fails depends on where the sweep comes from.
+- Under mismatch, the operating points of the feedthrough bench went to gmin stepping in 28 of its 40 runs in the CI
+  run named in the README, and the trim bench's in 33 of 68 runs. At tt sample 1 the operating point at code 64 took
+  175 iterations through gmin stepping. The same deck with the first cut's mux took 58 with no stepping, and with the
+  transmission gates shorted from the pins 36, so the gates on the switch gates are the cause. The comparator
+  changes nothing there (163 iterations without it). We did not find out why a transmission gate on a large gate
+  slows Newton where one on an inverter did not.
+
+Every figure is solved to the same tolerance once the stepping completes, and gmin stepping adds about a second to a
+run, so we kept the smaller mux: the 14 devices cost about 9 % of every time point of every whole-circuit transient,
+and the two-core CI time has no room for them. A mux whose output drives only an inverter, at the same device count,
+is left for the next change of the DAC.
 
 22. The core's end dummies were devices
 ---------------------------------------
@@ -473,3 +485,113 @@ A multi-finger instance with the total width and ng would not serve. PSP gave it
 capacitance than the same fingers drawn apart (at 2.4 GHz, 29 against 36 fF for the IF device). The schematic writes
 its devices that way, so part of the 0.9 to 1.6 dB of gain that the README puts down to the extracted wiring may come
 from the model's treatment of fingers. That share was not measured.
+
+24. The model bench's decks and what they cost
+----------------------------------------------
+
+The model bench wrote its seven decks from Python strings, so their cost could not be read or cut like any other
+bench's. They are now plain decks under ``bench/model/``, which ``tools/model_blocks.py`` fills with the header, the
+netlist, the wire loads read from the extracted core, the drive lines of ``bench/drive.sp`` and the few computed
+values. A placeholder left unfilled, a value with no placeholder and a missing deck stop the bench, and each deck's
+CPU time is printed in the bench's log.
+
+- The first cut passed the two-tone source values as ``.param`` and used them in braces. C3 then moved by 6e-7
+  relative at ss_cold and 1.4e-6 at tt, because four of the five values came out of the parameter evaluation a few
+  digits off the literal numbers. The source lines now take the numbers written in, and without KLU the decks gave
+  every printed value bit for bit at tt, ss_cold, ff_cold and ss_bcs.
+- With KLU on every deck, the IF stage's DC sweep at ss_cold found the matrix singular twice before gmin stepping,
+  which the log check refuses. That was with the comparator of note 16. With note 20's lean cut the whole bench ran
+  on KLU at ss_cold and tt (``signoff sim``, 2026-12-25 at 19:45 and 20:06 UTC), and with the comparator as built
+  at every corner in the CI run named in the README.
+
+At tt, in CPU-s on a shared machine, before notes 20 to 23: the two-tone run of the quad and output pair 68.8
+without KLU and 60.7 with it, the whole-circuit 7 dBm run 130.4 and 95.9, and the other five decks 5 together. With
+the reduced core the whole-circuit run took 55.2. We kept the two-tone window at 550 ns. Read again from each corner's
+1,050 ns record with an earlier settle, IIP3 moved by 0.026 dB at 250 ns (ss_bcs), 0.011 dB at 350 ns (ff_cold) and
+0.003 dB at 450 ns (ss_bcs), far above the solver's noise, so the record does not support a shorter window.
+
+25. The feedthrough after trim with the IF running
+--------------------------------------------------
+
+``make ft-if-level`` runs the feedthrough bench at ss_cold on mismatch samples 1 and 2 at the operating-point code,
+two codes below it and one above, with the IF at rest, at -26 dBm and at -20 dBm. The leak is referred to the wanted
+tone of the -20 dBm run at the same code. Run on 2026-12-25 at 20:38 UTC on commit 0efd82a (extracted core with
+reduced fingers):
+
+=========  ======================  ======================  ======================
+Code       IF at rest              -26 dBm                 -20 dBm
+=========  ======================  ======================  ======================
+Sample 1   DC at IF_OUT (mV), feedthrough (dBc)
+63         1.085, -35.8            1.081, -36.0            1.026, -36.6
+64         0.562, -40.5            0.529, -40.2            0.451, -39.6
+65 (op)    0.016, -45.4            -0.022, -44.6           -0.112, -43.3
+66         -0.531, -42.1           -0.576, -41.6           -0.680, -40.8
+Sample 2
+55         1.159, -36.1            1.235, -35.5            1.443, -33.9
+56         0.644, -40.6            0.718, -39.6            0.923, -37.2
+57 (op)    0.100, -51.3            0.170, -48.5            0.362, -43.2
+58         -0.438, -47.4           -0.374, -49.8           -0.193, -59.9
+=========  ======================  ======================  ======================
+
+The DC is the mean of IF_OUTP - IF_OUTN over the 100 ns window with the LO running.
+
+- With the IF at rest the LO does not move the null. In sample 2 the operating points put the zero of the static DC
+  at code 57.16 and the LO-on mean puts it at 57.19. The LO-on DC is smaller than the static one at every code,
+  since the switching quad loads the IF stage, but it crosses zero at the same place.
+- The IF signal adds a DC of its own, which grows with its power. In sample 2 it moves the zero to 57.31 at -26 dBm
+  and to 57.65 at -20 dBm, four times as far for four times the power, as a second-order term does. The feedthrough
+  minimum follows it, from code 57 at rest to 58 at -20 dBm (-59.9 against -43.2 dBc at the operating-point code).
+- In sample 1 the offset has the other sign (code 65, above the centre), and the IF's DC moves the zero the other
+  way, from 65.29 (static) to 64.80 at -20 dBm. Both moves go towards code 64, as the plan's runs found: an input
+  offset cancelled at the output leaves the IF devices and the DAC's two outputs at different currents, and each
+  rectifies the IF swing by its own even-order term.
+- The leak has a floor that the DC does not explain. In sample 1 the LO-on DC at code 65 is 0.016 mV, about one
+  fiftieth of an LSB, and the leak is still 1.5 mV (-45.4 dBc). In sample 2 it is 0.8 mV at 0.100 mV of DC. This part
+  comes from mismatch elsewhere in the LO path (the quad's and the output pair's own), which no DC trim reaches.
+
+So at these two samples the trimmed feedthrough is set by that floor and by the IF's rectified term together, and the
+calibration, which runs with the IF at rest, lands where the static offset is nulled. A code one step off can be up
+to 17 dB better at -20 dBm, as the plan's samples showed, but only for that IF level.
+
+26. The comparator bench did not come down to a quarter
+-------------------------------------------------------
+
+The comparator bench took about 71 CPU-s a run before this work (20 runs in CI). The aim was a quarter of that with
+the same figures. It costs about 15,800 time points, 3.3 ms each, and the four fine searches take 78 % of them. The
+200 ps maximum step sets the count: away from the clock edges the step sits at 200 ps, a floor of about 156 points a
+clock period against about 217 taken. These attempts were recorded:
+
+- KLU alone: 60.3 against 62.0 CPU-s at tt, the same figures to 0.04 uV.
+- A 500 ps maximum step: 49.7 CPU-s, but the fine trip points moved by about 0.22 mV and one decision at 77 uV came
+  out wrong. At 1 ns the trips moved by up to 0.17 mV and one transient stopped on a time step too small.
+- 100 ps window edges, the unused pulse sources parked, and shorter fine transients: 8 % fewer points and no less
+  CPU (about 59 against 52 CPU-s a run over all 20 runs), with one run lost to a time step too small at ss_hot.
+- A fine step only around each strobe, by a 125 to 150 MHz pacer source while CK is high and 1 to 2 ns elsewhere:
+  47 to 54 CPU-s, with every trip point moved by about 80 uV in one direction and some measurements lost.
+- A schedule driven by the decisions, so that the next strobe serves the search that wants the previous decision's
+  sign and most preset strobes go, would save about a third of the fine periods (by a Python model of the searches,
+  21 periods a swap state against 28). Its bench sources were drafted twice and no complete transient came out of
+  them.
+
+The reduced core of note 23 took the run to about 46 CPU-s (20 runs at five corners, eight at a time). The quarter
+stays open and is listed in ``signoff/pending``.
+
+27. Simulation cost
+-------------------
+
+A whole-circuit transient now evaluates 151 MOS instances: 10 in the core (65 fingers, note 23), 8 in the bias, 71 in
+the DAC and 62 in the comparator. One run at a time on one core, the feedthrough bench's deck at tt without mismatch
+took 68.5 CPU-s as built and 24.2 CPU-s with the comparator and the DAC's code muxes taken out (the transmission gates
+shorted from the TRIM pins), run on 2026-12-25 at 20:45 UTC on commit 0efd82a. The idle calibration blocks therefore
+add 183 % to a mixing run against the aim of 15 %. Each device costs its evaluation at every time point whether it
+moves or not, so with the rest of the circuit down to 59 MOS the 92 idle ones dominate. The aim stays open in
+``signoff/pending``. Reaching it needs far fewer devices in the comparator and the mux, which cannot keep the
+comparator's rows on the present architecture (note 20's lean cut failed its hysteresis row).
+
+The first bench with the idle blocks took 90 CPU-s as built and 54 without them, with the core's fingers apart (the
+same deck at 19:51 UTC). KLU gave the same feedthrough and mixer figures at tt as the sparse solver to the last
+printed digit (code-64 feedthrough -52.181 dBc, gain 12.106 dB), and its saving could not be timed on the shared
+machine. It sent a few operating points and DC sweep steps to gmin stepping that the sparse solver converged (notes
+20 and 21), and each of them completed. The .noise decks name the sparse solver, since KLU breaks .noise.
+
+The per-bench table and the CI times are in the README.
