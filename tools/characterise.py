@@ -244,13 +244,17 @@ def trim_curve(out, corners):
 
 # TONES
 
-def line_amplitudes(path, settle, window, freqs, columns=RF_COLUMNS):
+def differential_window(path, settle, window, columns):
     names, record = tones.read_record(path)
     missing = [column for column in columns if column not in names[1:]]
     if missing:
         raise InputError(f"{path}: no column {missing[0]}")
     signal = record[:, names.index(columns[0])] - record[:, names.index(columns[1])]
-    times, samples = tones.resample(record[:, 0], signal, settle, window, STEP)
+    return tones.resample(record[:, 0], signal, settle, window, STEP)
+
+
+def line_amplitudes(path, settle, window, freqs, columns=RF_COLUMNS):
+    times, samples = differential_window(path, settle, window, columns)
     return {freq: abs(tones.phasor(samples, times, freq)) for freq in freqs}
 
 
@@ -289,12 +293,7 @@ IF_LEVEL_DBM = -20.0
 
 
 def window_mean(path, settle, window, columns):
-    names, record = tones.read_record(path)
-    missing = [column for column in columns if column not in names[1:]]
-    if missing:
-        raise InputError(f"{path}: no column {missing[0]}")
-    signal = record[:, names.index(columns[0])] - record[:, names.index(columns[1])]
-    _, samples = tones.resample(record[:, 0], signal, settle, window, STEP)
+    _, samples = differential_window(path, settle, window, columns)
     return float(sum(samples) / len(samples))
 
 
