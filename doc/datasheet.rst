@@ -996,9 +996,10 @@ Core layout
 .. image:: img/core_layout.png
 
 The core is drawn by ``layout/core.py`` with the kit's PCells and is 108 by 138 um (14904 um²). It has a
-common-centroid IF pair with dummies, the quad as a cross-coupled array, the LO and output groups on the axis with VSS
-shields between them, an interdigitated output pair with dummies, and substrate tie rings. The script measures two of
-the kit's rules on its own geometry.
+common-centroid IF pair, the quad as a cross-coupled array, the LO and output groups on the axis with VSS shields
+between them, an interdigitated output pair, and substrate tie rings. The end units of the IF pair and the output pair
+are dummy gate stripes over field, tied to VSS, with no active area under them, so that Magic extracts no device
+there (design note 22). The script measures two of the kit's rules on its own geometry.
 
 .. list-table::
    :header-rows: 1

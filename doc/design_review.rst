@@ -5,7 +5,8 @@ The plan was reviewed before design work by hand calculation. Every finding is l
 R14 and R15 came from a later reading of the plan. R16 to R19 came from a review of the first circuit, in which the trim
 bench was run again with ten mismatch samples, and R20 to R24 from a reading of the revised plan with the first
 circuit's netlists. R25 to R29 came from a reading of the start-up calibration's plan with the built circuit and its
-figures.
+figures, and R30 to R37 from a reading of the plan's simulation budget and LO buffer, whose fixes the LO buffer will
+carry when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -212,4 +213,58 @@ figures.
        Gaussian draw for each decision at the IF pins, in series with the
        100 ohm source (70 uV, from the estimate), and ff_hot_lowv (IF common mode 0.38 V) joins the calibration corners.
      - cmp_noise (.noise estimate) at five corners, cal_code at five corners on ten samples
-
+   * - R30
+     - A calibration run with the LO on must resolve 2.39 GHz for its whole 3 us, about 3,400 CPU-s a run, and eight
+       such runs would take three times the whole CI budget.
+     - high
+     - No calibration runs with the LO in CI. In buffered mode the buffer gates itself off while a calibration is
+       pending or running, and a calibration with the buffer running becomes a make target's record.
+     - not built: the LO buffer stands in the pending list
+   * - R31
+     - In direct mode a 7 dBm LO swings each pin by about 1 V, so a disabled buffer output of one NMOS and one PMOS sees
+       over 1.5 V across a junction or gate and clips the LO below -0.5 V, moving the locked direct-mode rows.
+     - high
+     - Each output device stacked with a series device at mid-supply while disabled, LOP and LON biased at mid-supply
+       through high-value rppd, and an AC-coupled or floating direct LO in the datasheet.
+     - not built
+   * - R32
+     - The buffer's output nodes alone cost 0.69 mW at tt and the whole buffer 1.1 to 1.5 mW, which takes the IP over
+       3.5 mW, and cutting the mixer's current to pay for it costs more gain than ss_hot has to spare.
+     - high
+     - A node-by-node power budget, a light LOP node, and any cut of the mixer's current as a buffered-mode setting, so
+       that direct mode keeps today's circuit.
+     - not built
+   * - R33
+     - At ss_cold the buffered VBS target lies above the 1.08 V supply and the replica's clamp already acts there, so
+       the switches keep about 0.1 V of overdrive at the IF crest and lose 0.8 to 1.7 dB.
+     - medium
+     - In buffered mode the clamp moves to VDD, for about 0.34 V of on-phase overdrive at ss_cold.
+     - not built
+   * - R34
+     - With the LO on, a code step at IF_OUT shrinks to 0.57 to 0.72 mV, so the decision noise of R29 becomes a third of
+       a step, which the benches cannot show.
+     - medium
+     - The comparator never decides with the LO running: the buffer is gated on CAL_BUSY, the first strobe comes two
+       clocks after the gate closes, and in direct mode the external LO stays off until CAL_DONE.
+     - not built
+   * - R35
+     - A disabled buffer of about 40 devices adds some 16 % to every direct-mode run, and its benches 3,000 to 4,000
+       CPU-s more, which takes CI on two cores past the limit.
+     - high
+     - The buffer gets a device budget fixed after the simulation budget is measured, and its benches are combined. The
+       budget was measured: 1,427 s on 8 cores, and the idle calibration blocks already add 183 % to a mixing run
+       (design note 27), so a disabled buffer costs its full device count at every time point as well.
+     - README, CI time; not built
+   * - R36
+     - With the VBS leg switched by LOBUF_EN alone, a buffered calibration leaves the switches at threshold, each 2 to
+       4 kohm, which shrinks the code step at IF_OUT and the noise margin of R29.
+     - medium
+     - The leg is switched off while CAL_BUSY is high, so the switches rest under threshold during a calibration.
+     - not built
+   * - R37
+     - The plan said both that CAL_START is ignored in the hold-off and that CAL_BUSY rises on a CAL_START edge, so an
+       edge early in the hold-off would be lost or hold CAL_BUSY high for ever.
+     - medium
+     - An edge inside the hold-off is held pending and starts the search when the hold-off ends, as the controller
+       already does.
+     - logic_bench (a start held through the hold-off); CAL_BUSY not built

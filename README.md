@@ -30,7 +30,8 @@ through d_cosim.
 ## Results
 
 The figures below come from the CI run started on 2026-12-25 at 20:46 UTC on commit 0efd82a (`bash .ci/run` on a fresh
-clone with an empty HOME, on 8 cores, 1,427 s), unless a row names another run; TWO_CORE_SAME. The view column says what was simulated. "Extracted" means the core from its
+clone with an empty HOME, on 8 cores, 1,427 s), unless a row names another run. The CI run on two cores named
+under CI time gave the same figures to the last digit. The view column says what was simulated. "Extracted" means the core from its
 extracted netlist with bias, trim DAC, comparator and tank as schematics. The sign-off table labels every row "on the
 schematic", because three of the four cells are not drawn, but each run folder's `cells.spice` begins the core with
 `* core, extracted by the project`, the mark the sign-off gives a netlist that the project derives from Magic's.
@@ -279,10 +280,11 @@ The other tools are ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, 
 ### CI time
 
 `bash .ci/run` on a fresh clone with an empty HOME took 1,427 s (24 min) on 8 cores (commit 0efd82a, started
-2026-12-25 at 20:46 UTC, SIGNOFF PASS on both configurations) and TWO_CORE_TIME on two cores (`taskset -c 0,1`, the
-same commit, started at 21:12 UTC, TWO_CORE_VERDICT). The budget is 30 minutes on 8 cores and 90 on two. The earlier
-release took 8,043 s (134 min) on two cores (commit 6d5fd0d), which is over the 120-minute limit of a CI run, and
-2,159 s on 8 cores (commit 624bab6).
+2026-12-25 at 20:46 UTC, SIGNOFF PASS on both configurations) and 4,960 s (83 min) on two cores (`taskset -c 0,1`,
+the same commit, started at 21:12 UTC, SIGNOFF PASS on both, with the same figures to the last digit). The budget is
+30 minutes on 8 cores and 90 on two. On two cores the run folders add up to 9,411 s of one-thread run time, two runs
+at a time, of which the two calibration benches take 2,258 s. The earlier release took 8,043 s (134 min) on two
+cores (commit 6d5fd0d), which is over the 120-minute limit of a CI run, and 2,159 s on 8 cores (commit 624bab6).
 
 Every run is one ngspice thread. The table gives each bench's runs in CI and their run time from the run folders'
 file times, with eight runs at a time on 8 cores, for the CI run on commit 0efd82a and for the run on commit 624bab6.
