@@ -84,11 +84,11 @@ def merged_line(fingers):
 # NETLIST
 
 def reduce(text):
-    """The netlist with every group of parallel MOS fingers written as one multi-finger device at its first finger."""
+    """The netlist with every group of parallel MOS fingers written as one instance with m at its first finger."""
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise InputError("no .subckt")
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) >= 6 and fields[0][:1] in "Xx" and fields[5] in MOS_MODELS:
@@ -98,7 +98,6 @@ def reduce(text):
             key = finger.key()
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)
             groups[key].append(finger)
         else:
@@ -106,7 +105,7 @@ def reduce(text):
     if not groups:
         raise InputError("no MOS devices")
     text = "\n".join(merged_line(groups[item]) if isinstance(item, tuple) else item for item in out) + "\n"
-    return text, sum(len(group) for group in groups.values()), len(order)
+    return text, sum(len(group) for group in groups.values()), len(groups)
 
 
 def main(argv=None):
