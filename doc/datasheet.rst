@@ -527,10 +527,11 @@ whatever drives the IF pins. A comparator with an input swap sits on IF_OUTP and
 #. Search A compares IF_OUTP with IF_OUTN, MSB first from code 64, two clocks a bit: the trial code is applied at a
    rising edge, the comparator is strobed half a clock later, and the decision is registered at the next rising edge.
    Search B does the same with the comparator's inputs swapped and each decision inverted. The mean of the two,
-   rounded up at a half, cancels the comparator's offset.
+   rounded up at a half, cancels the comparator's offset while neither search ends at code 0 or 127.
 #. CAL_DONE rises with the code held in CAL_CODE, the comparator switched off and its inputs open. CAL_OOR is set if
-   either search ended at code 0 or 127, which means that the offset lay outside the trim range. The LO may then
-   start, and CAL_CLK may stop.
+   either search ended at code 0 or 127. Because the comparator's offset displaces each search, CAL_OOR is also set for
+   an offset just inside either end of the trim range, and the held code, the rounded mean of the two search ends, may
+   then lie more than one LSB from the offset's code. The LO may then start, and CAL_CLK may stop.
 
 .. list-table::
    :header-rows: 1

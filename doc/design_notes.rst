@@ -242,8 +242,8 @@ they agreed within 0.025 LSB.
   ever and never raised CAL_DONE, so the planted fault would have been caught as a hang rather than as the offset it
   leaves. A separate bit now sequences the searches, and the phase bit only sets SWAP and inverts the decisions.
 - A mutant that took CAL_OOR from search B alone passed the first testbench, since no case sent only one search to a
-  rail. Offset cases with the crossing at codes 4.3 and 122.6 were added, and a case flagged out of range must show
-  CAL_OOR and exactly the rounded mean of the two search ends.
+  rail. Offset cases with the crossing at codes 4.3 and 122.6 were added, and a case in which either search ends on a
+  rail must show CAL_OOR and exactly the rounded mean of the two search ends.
 - The first floorplan asked for a 100 um core and got 99.84 by 94.5 um, because the rows snap to the 0.48 by 3.78 um
   site grid. The core is now asked 102 by 106 um in a 142 by 145 um die.
 - Dropping the +1 of the rounding passes the testbench. The one-LSB criterion cannot tell a rounded mean from a

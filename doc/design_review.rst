@@ -268,3 +268,9 @@ carry when it is built.
      - An edge inside the hold-off is held pending and starts the search when the hold-off ends, as the controller
        already does.
      - logic_bench (a start held through the hold-off); CAL_BUSY not built
+   * - R38
+     - Near either end of the trim range one displaced search reaches a rail: CAL_OOR rises, the held code perhaps
+       over one LSB off.
+     - low
+     - Datasheet and README say so.
+     - logic_bench (offset cases at codes 4.3 and 122.6)

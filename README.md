@@ -255,12 +255,14 @@ CAL_SEL low and may hold CAL_RSTN low, and the pin-word mode then behaves as in 
 
 After power-up, with the LO off and the IF inputs at rest, the user holds CAL_SEL high and releases CAL_RSTN. The logic
 ignores CAL_START for 64 clocks (2 us at 32 MHz), which outlasts the start-up of every bias and of the DAC's unit gate.
-CAL_START, already high at the release or raised later, then enables the comparator and starts search A: seven bits,
-MSB first from code 64, two clocks a bit. Search B repeats it with the comparator's inputs swapped and each decision
-inverted. The rounded mean of the two codes cancels the comparator's offset. The logic then opens the swap switches,
-drops CMP_EN, holds the mean in CAL_CODE and raises CAL_DONE, 2.954 us after the release at 32 MHz. CAL_OOR is set if
-either search ended at code 0 or 127. The LO may then start and CAL_CLK may stop. The datasheet gives the timing, the
-plot of a search and the decision noise.
+CAL_START, already high at the release or raised later, then enables the comparator and starts search A: seven bits, MSB
+first from code 64, two clocks a bit. Search B repeats it with the comparator's inputs swapped and each decision
+inverted. The rounded mean of the two codes cancels the comparator's offset while neither search ends at code 0 or 127.
+The logic then opens the swap switches, drops CMP_EN, holds the mean in CAL_CODE and raises CAL_DONE, 2.954 us after the
+release at 32 MHz. CAL_OOR is set if either search ended at code 0 or 127. This also happens for an offset just inside
+either end of the trim range, since the comparator's offset displaces each search, and the code held may then be more
+than one LSB off. The LO may then start and CAL_CLK may stop. The datasheet gives the timing, the plot of a search and
+the decision noise.
 
 The calibration nulls what the operating-point procedure nulls, the DC difference at the IF stage outputs, so its code
 follows temperature and supply without a table. A code found once at one temperature reaches -33.8 dBc after the drift
